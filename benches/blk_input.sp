@@ -1,0 +1,215 @@
+* blk_input: ed_input alone in the follower, biased by ed_bias, loaded by ed_output and the spec load
+* Serves the model's table of Gm against common mode, design review R1 (I_tail/Gm >= 0.2 V) and
+* R3 (ss_cold, 3.0 V: P pair on to >= 1.65 V, N pair on from <= 1.35 V), at the corner signoff
+* supplies (models, temperature, {vdd}).
+* Circuit: ed_bias (EN high through 1 kohm) makes the bias lines and ENI/ENB; ed_input drives its
+* real next stage ed_output (GP, GN, SPR, SNR); the spec load (300 ohm + 50 pF, and 10 kohm to
+* ground) on OUT; INN tied to OUT (follower); INP from an ideal source. Supply through 1 ohm.
+* SNL and SNR carry no trim DAC (code 32 would add about 0.12 uA to each and move Vd by one
+* trim unit, about 0.2 mV).
+* Gm of each pair, with the follower closed: a floating bench source Istep takes DI out of SNR and
+* puts it into SNL, as the trim DAC does, and the loop answers with a differential input
+* Vd = V(INP) - V(INN). At INP = 0.25, 0.75, 1.5, 2.25 and 2.75 V, a three-point DC sweep of DI
+* (-0.05, 0, +0.05 uA; Vd spans 10-21 mV) gives, by central difference,
+*   Gm_N = D(Id(XMN1) - Id(XMN2)) / D(Vd),   Gm_P = D(|Id(XMP2)| - |Id(XMP1)|) / D(Vd),
+* drain currents read from the devices (a DC measure: no AC device currents needed). Against
+* DI = +-0.15 uA the figures moved by < 0.4 % at tt, so the step's own error is < 0.1 %.
+* I_tail/Gm is printed where the pair is on (N: 1.5-2.75 V, P: 0.25-1.5 V).
+* Tail currents: the sum of the three tail fingers' drain currents, from a DC sweep of INP from
+* 0 to VDD (at the pin) in 10 mV with DI = 0; "full" is the largest over the sweep.
+* n_pair_bottom_v: the INP where the N tail first reaches 90 % of full (rising);
+* p_pair_top_v: the INP where the P tail first falls below 90 % of full;
+* itail_p_slope_uav_cm150: the P tail's loss per volt of INP at 1.5 V (+-50 mV), about its gain
+* per volt of VDD there, since its Vsd is VDD - INP - Vsg - I R (R3's failing case: 10 uA/V);
+* itail_n_slope_uav_cm150: the N tail's gain per volt of INP there.
+* The x axis is INP; OUT (= INN) follows it, so Vd stays small, except near the rails.
+* Node voltages of the first stage at INP = 1.5 V, DI = 0 (headroom): GP, GN, SPR, SNR, SPL, SNL,
+* FLT, FLB, the tail drains tn, tp; and Vd there (vd_mv_cm150, the untrimmed systematic offset).
+* Liveness (design review R10): the operating point at 1.5 V is compared with a power-up transient
+* (bias current within 1 %, OUT within 0.1 mV); the bias current at every point of every sweep,
+* and the sweep's OUT at 1.5 V, with the transient's. If any check fails, no figure is printed.
+* Bias current = V(xbias.rbs) / 70.9 kohm (RB at tt; only the ratio is judged).
+* Not covered: mismatch, the trim DAC's load on SNL/SNR, Gm against frequency, the input range
+* while slewing, supply other than the corner's.
+* The device probes read the schematic's names (XMN1, XMN2, XMP1, XMP2, XMNT1-3, XMPT1-3) and
+* have to move to port-level measures once the core is extracted.
+
+* ---- supply through 1 ohm: DC value for the sweeps, a 10 us ramp from zero for the transient
+VDDs vdds 0 dc {vdd} pwl(0 0 10u {vdd})
+Rdd vdds VDD 1
+Rss VSS 0 1
+* EN high with the supply, through 1 kohm
+Ven en0 0 dc {vdd} pwl(0 0 10u {vdd})
+Ren en0 EN 1k
+* INP: the common mode, ideal (swept)
+Vin INP 0 dc 1.5
+* the differential stimulus: DI out of SNR into SNL (bench part, zero for the liveness check)
+Istep SNR SNL dc 0
+
+xbias VDD VSS EN pb pc nc nb vfp vfn idac ENI ENB ed_bias
+xin VDD VSS INP OUT pb pc nc nb vfp vfn SNL SNR SPR GP GN ed_input
+xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
+* spec load, returned to the bench ground
+Rls OUT ol 300
+Cl ol 0 50p
+Rl OUT 0 10k
+
+.control
+set num_threads=1
+save v(out) v(inp) v(vdd) v(xbias.rbs) v(gp) v(gn) v(spr) v(snr) v(snl) v(xin.spl) v(xin.flt) v(xin.flb) v(xin.tn) v(xin.tp)
++ @m.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xin.xmnt1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmnt2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xin.xmnt3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xin.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id]
+* scalars are kept as variables ($name), since each analysis makes a new current plot
+* ---- 1. liveness: the operating point at INP = 1.5 V against a power-up transient ---------
+op
+let ib_op = 1e6*v(xbias.rbs)/70.9k
+let out_op = v(out)
+let vtop = v(vdd)
+set ib_op = $&ib_op
+set out_op = $&out_op
+set vstop = $&vtop
+tran 20n 60u uic
+let n = length(time)
+let ib_tr = 1e6*v(xbias.rbs)[n-1]/70.9k
+let out_tr = v(out)[n-1]
+set ib_tr = $&ib_tr
+set out_tr = $&out_tr
+set ok = 1
+if 100*abs($ib_op - $ib_tr)/$ib_tr > 1
+  echo "blk_input: the operating point's bias current differs from the power-up transient's"
+  set ok = 0
+end
+if 1000*abs($out_op - $out_tr) > 0.1
+  echo "blk_input: the operating point's OUT differs from the power-up transient's"
+  set ok = 0
+end
+* ---- 2. INP swept 0 to VDD (at the pin) in 10 mV, DI = 0: the tail currents ---------------
+dc vin 0 $vstop 10m
+set psw = $curplot
+let dib = 100*vecmax(abs(1e6*v(xbias.rbs)/70.9k - $ib_tr))/$ib_tr
+if dib > 1
+  echo "blk_input: a point of the sweep has a bias current off the power-up transient's by over 1 %"
+  set ok = 0
+end
+let outsw = v(out)
+let vinsw = v(inp)
+let ksw = 150
+* the 10 mV grid puts INP = 1.5 V at index 150
+if abs(vinsw[ksw] - 1.5) > 1u
+  echo "blk_input: the sweep's grid misses INP = 1.5 V"
+  set ok = 0
+end
+if 1000*abs(outsw[ksw] - $out_tr) > 0.1
+  echo "blk_input: the sweep's OUT at 1.5 V differs from the power-up transient's"
+  set ok = 0
+end
+let itn = @m.xin.xmnt1.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xin.xmnt2.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xin.xmnt3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let itp = abs(@m.xin.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xin.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id])
+let itn_full = vecmax(itn)
+let itp_full = vecmax(itp)
+let itn_rel = itn/itn_full
+let itp_rel = itp/itp_full
+* slope of each tail against INP at 1.5 V (uA/V, +-50 mV): the P tail loses what it would gain
+* per volt of VDD there (its Vsd is VDD - INP - Vsg - I R), the supply path of design review R3
+let itp_slope = 1e6*(itp[ksw-5] - itp[ksw+5])/(vinsw[ksw+5] - vinsw[ksw-5])
+let itn_slope = 1e6*(itn[ksw+5] - itn[ksw-5])/(vinsw[ksw+5] - vinsw[ksw-5])
+* ---- 3. Gm at five common modes: at each, DI = -0.05, 0, +0.05 uA (three DC points) -------
+* results in vectors of the const plot, index k: 0.25, 0.75, 1.5, 2.25, 2.75 V
+setplot const
+let gmnv = vector(5)*0
+let gmpv = vector(5)*0
+let itnv = vector(5)*0
+let itpv = vector(5)*0
+let dvdv = vector(5)*0
+* node voltages at 1.5 V, DI = 0: GP GN SPR SNR SPL SNL FLT FLB tn tp, and Vd (mV)
+let nodev = vector(11)*0
+let k = 0
+foreach lev 025 075 150 225 275
+  let vlev = $lev/100
+  alter vin dc = $&vlev
+  dc istep -0.05u 0.05u 0.05u
+  let dib = 100*vecmax(abs(1e6*v(xbias.rbs)/70.9k - $ib_tr))/$ib_tr
+  if dib > 1
+    echo "blk_input: at INP = $&vlev V a bias current is off the power-up transient's by over 1 %"
+    set ok = 0
+  end
+  let vd = v(inp) - v(out)
+  let idn = @m.xin.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xin.xmn2.msky130_fd_pr__nfet_g5v0d10v5[id]
+  let idp = abs(@m.xin.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]) - abs(@m.xin.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+  let dvd = vd[2] - vd[0]
+  let const.gmnv[const.k] = 1e6*(idn[2] - idn[0])/dvd
+  let const.gmpv[const.k] = 1e6*(idp[2] - idp[0])/dvd
+  let const.itnv[const.k] = 1e6*(@m.xin.xmnt1.msky130_fd_pr__nfet_g5v0d10v5[id][1] + @m.xin.xmnt2.msky130_fd_pr__nfet_g5v0d10v5[id][1] + @m.xin.xmnt3.msky130_fd_pr__nfet_g5v0d10v5[id][1])
+  let const.itpv[const.k] = 1e6*(abs(@m.xin.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id][1]) + abs(@m.xin.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id][1]) + abs(@m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id][1]))
+  let const.dvdv[const.k] = 1000*abs(dvd)
+  if $lev = 150
+    let const.nodev[0] = v(gp)[1]
+    let const.nodev[1] = v(gn)[1]
+    let const.nodev[2] = v(spr)[1]
+    let const.nodev[3] = v(snr)[1]
+    let const.nodev[4] = v(xin.spl)[1]
+    let const.nodev[5] = v(snl)[1]
+    let const.nodev[6] = v(xin.flt)[1]
+    let const.nodev[7] = v(xin.flb)[1]
+    let const.nodev[8] = v(xin.tn)[1]
+    let const.nodev[9] = v(xin.tp)[1]
+    let const.nodev[10] = 1000*vd[1]
+  end
+  let const.k = const.k + 1
+end
+* ---- 4. figures, only if every check held -------------------------------------------------
+echo "ibias_op_ua = $ib_op"
+echo "ibias_tran_ua = $ib_tr"
+if $ok = 1
+  setplot $psw
+  meas dc n_pair_bottom_v when itn_rel=0.9 rise=1
+  meas dc p_pair_top_v when itp_rel=0.9 fall=1
+  let x = 1e6*itn_full
+  echo "itail_n_full_ua = $&x"
+  let x = 1e6*itp_full
+  echo "itail_p_full_ua = $&x"
+  echo "itail_p_slope_uav_cm150 = $&itp_slope"
+  echo "itail_n_slope_uav_cm150 = $&itn_slope"
+  setplot const
+  let k = 0
+  foreach lev 025 075 150 225 275
+    let gn_ = gmnv[k]
+    let gp_ = gmpv[k]
+    let gt_ = gmnv[k] + gmpv[k]
+    let in_ = itnv[k]
+    let ip_ = itpv[k]
+    let dv_ = dvdv[k]
+    echo "gm_n_us_cm$lev = $&gn_"
+    echo "gm_p_us_cm$lev = $&gp_"
+    echo "gm_total_us_cm$lev = $&gt_"
+    echo "itail_n_ua_cm$lev = $&in_"
+    echo "itail_p_ua_cm$lev = $&ip_"
+    echo "vd_span_mv_cm$lev = $&dv_"
+    * I_tail/Gm (V) where the pair is on: N from 1.5 V up, P from 1.5 V down
+    if k >= 2
+      let r_ = in_/gn_
+      echo "itail_gm_n_v_cm$lev = $&r_"
+    end
+    if k <= 2
+      let r_ = ip_/gp_
+      echo "itail_gm_p_v_cm$lev = $&r_"
+    end
+    let k = k + 1
+  end
+  let x = nodev[10]
+  echo "vd_mv_cm150 = $&x"
+  let k = 0
+  foreach nd gp gn spr snr spl snl flt flb tn tp
+    let x = nodev[k]
+    echo "v_{$nd}_cm150 = $&x"
+    let k = k + 1
+  end
+else
+  echo "blk_input: no figures, a check of the operating point failed"
+end
+.endc
+.end

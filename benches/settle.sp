@@ -1,0 +1,117 @@
+* settle: settling of the full-scale step, 0.25 -> 2.75 V and back (row settling)
+* From all nodes at 0 V (uic): VDD ramps in 10 us with EN following it through 1 kohm, code 32,
+* INP = 0.25 V from the start. INP steps to 2.75 V at 35 us (20 ns edge behind 5 kohm),
+* holds 20 us, steps back at 55 us and holds 20 us.
+* Each edge: t = last instant OUT is outside +-1 mV of its value at the end of the hold,
+* less the input edge's midpoint; t_settle_us = the worse edge.
+* The step is judged only where the buffer does its job: when |OUT - INP| exceeds 1 mV in
+* the last 1 us of any level (before the step, end of each hold), no t_settle_us is printed
+* and the row fails (a fast edge to a wrong level is not settling).
+* Also printed: t_rise_us, t_fall_us, the tracking error of each level, the slew rate of
+* each segment (both pairs on: 0.75 -> 1.25 V rising, 2.25 -> 1.75 V falling; one pair on:
+* 2.2 -> 2.6 V rising, 0.9 -> 0.5 V falling; design review R1), and the lowest current of
+* each summing-branch cascode while slewing (R4: > 0, no branch cuts off) and over the
+* 50 ns of the input edge itself.
+* The cascode probes read the schematic's device names.
+* Not covered: mismatch, other step sizes.
+.include ../circuits/ensign_drive.spice
+.include ../circuits/ed_core.spice
+* supply through 1 ohm, ramped from zero in 10 us
+VDDs vdds 0 pwl(0 0 10u {vdd})
+Rdd vdds VDD 1
+Rss VSS 0 1
+* EN high with the supply; code 32 (T5 high, T4..T0 low), all through 1 kohm
+Ren vdds EN 1k
+Rt5 vdds T5 1k
+Rt4 0 T4 1k
+Rt3 0 T3 1k
+Rt2 0 T2 1k
+Rt1 0 T1 1k
+Rt0 0 T0 1k
+* the DAC: 20 ns edges behind 5 kohm
+Vin in0 0 pwl(0 0.25 35u 0.25 35.02u 2.75 55u 2.75 55.02u 0.25)
+Rin in0 INP 5k
+X1 VDD VSS EN T5 T4 T3 T2 T1 T0 INP OUT OUT ensign_drive
+* spec load, returned to the bench ground
+Rls OUT ol 300
+Cl ol 0 50p
+Rl OUT 0 10k
+.control
+set num_threads=1
+save v(out) v(inp) @m.x1.xcore.xin.xmpcl.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xcore.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xcore.xin.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.x1.xcore.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 10n 75.2u 0 10n uic
+* ---- tracking at the end of each level: before the step, end of each hold
+let trk = abs(v(out) - v(inp))
+meas tran trk_low_v max trk from=34u to=35u
+meas tran trk_high_v max trk from=54u to=55u
+meas tran trk_back_v max trk from=74u to=75u
+* (ngspice has no two-argument max: max(a,b) = (a + b + |a - b|)/2, min with -|a - b|)
+let trk_a = (trk_low_v + trk_high_v + abs(trk_low_v - trk_high_v))/2
+let track_err_mv = 1000*(trk_a + trk_back_v + abs(trk_a - trk_back_v))/2
+* ---- settling of each edge against the value at the end of its hold
+meas tran vf_rise find v(out) at=55u
+meas tran vf_fall find v(out) at=75u
+let er = abs(v(out) - vf_rise) - 1m
+let ef = abs(v(out) - vf_fall) - 1m
+meas tran tl_rise when er=0 cross=last from=35u to=55u
+meas tran tl_fall when ef=0 cross=last from=55u to=75u
+let t_rise_us = (tl_rise - 35.01u)*1e6
+let t_fall_us = (tl_fall - 55.01u)*1e6
+* ---- slew of each segment (V/us)
+meas tran tr1 when v(out)=0.75 rise=1 from=35u
+meas tran tr2 when v(out)=1.25 rise=1 from=35u
+meas tran tr3 when v(out)=2.2 rise=1 from=35u
+meas tran tr4 when v(out)=2.6 rise=1 from=35u
+meas tran tf1 when v(out)=2.25 fall=1 from=55u
+meas tran tf2 when v(out)=1.75 fall=1 from=55u
+meas tran tf3 when v(out)=0.9 fall=1 from=55u
+meas tran tf4 when v(out)=0.5 fall=1 from=55u
+let slew_rise_two_vus = 0.5/(tr2 - tr1)/1e6
+let slew_rise_one_vus = 0.4/(tr4 - tr3)/1e6
+let slew_fall_two_vus = 0.5/(tf2 - tf1)/1e6
+let slew_fall_one_vus = 0.4/(tf4 - tf3)/1e6
+* ---- lowest current of each cascode over each edge, in uA, signed (> 0: drain to source for
+* the NMOS, source to drain for the PMOS, as ngspice reports both):
+* while slewing, from 50 ns after the edge to 10 us; and over the input edge itself, where
+* the turning-off input device's Cgs couples the edge into its pair's tail for ~20 ns
+let pl = 1e6*@m.x1.xcore.xin.xmpcl.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pr = 1e6*@m.x1.xcore.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[id]
+let nl = 1e6*@m.x1.xcore.xin.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
+let nr = 1e6*@m.x1.xcore.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+let icas_min_ua = 1e9
+let icas_edge_min_ua = 1e9
+foreach c pl pr nl nr
+  meas tran m1 min $c from=35.05u to=45u
+  meas tran m2 min $c from=55.05u to=65u
+  meas tran e1 min $c from=35u to=35.05u
+  meas tran e2 min $c from=55u to=55.05u
+  echo "icas_rise_ua_$c = $&m1"
+  echo "icas_fall_ua_$c = $&m2"
+  foreach w m1 m2
+    if $w < icas_min_ua
+      let icas_min_ua = $w
+    end
+  end
+  foreach w e1 e2
+    if $w < icas_edge_min_ua
+      let icas_edge_min_ua = $w
+    end
+  end
+end
+echo "t_rise_us = $&t_rise_us"
+echo "t_fall_us = $&t_fall_us"
+echo "track_err_mv = $&track_err_mv"
+echo "slew_rise_two_vus = $&slew_rise_two_vus"
+echo "slew_rise_one_vus = $&slew_rise_one_vus"
+echo "slew_fall_two_vus = $&slew_fall_two_vus"
+echo "slew_fall_one_vus = $&slew_fall_one_vus"
+echo "icas_min_ua = $&icas_min_ua"
+echo "icas_edge_min_ua = $&icas_edge_min_ua"
+if track_err_mv > 1
+  echo "settle: OUT misses INP by more than 1 mV at the end of a level; no settling figure"
+else
+  let t_settle_us = (t_rise_us + t_fall_us + abs(t_rise_us - t_fall_us))/2
+  echo "t_settle_us = $&t_settle_us"
+end
+.endc
+.end
