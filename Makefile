@@ -5,7 +5,7 @@ TABLE   := build/signoff/ensign_drive/spec/table.md
 VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
-.PHONY: all signoff test pytest venv accuracy psrr-mismatch offset-200 clean
+.PHONY: all signoff test pytest venv accuracy psrr-mismatch offset-200 results-table clean
 
 all: signoff
 
@@ -41,6 +41,10 @@ psrr-mismatch:
 
 offset-200:
 	signoff sim $(CONFIG) offset --corner tt --samples 200
+
+# The README's table of results, laid out from the last whole sign-off run (`make` first).
+results-table:
+	python3 docs/results_table.py build/signoff/ensign_drive/spec $$(git rev-parse --short HEAD) $$(date -u +%F)
 
 clean:
 	rm -rf build

@@ -1,0 +1,127 @@
+"""The README's table of results, from one whole sign-off run.
+
+    python3 docs/results_table.py RUN_FOLDER COMMIT DATE > table.md
+
+RUN_FOLDER is what `signoff run signoff/ensign_drive.toml` leaves in
+build/signoff/ensign_drive/spec: values.csv (one figure per row and corner or sample) and
+table.md (the tool's own verdict on each row). This script judges nothing: each row's
+limit and status are copied from table.md, and the figures at each corner are laid out
+from values.csv. A row in one file and not the other, a garbled number or a missing file
+is an error.
+"""
+
+import csv
+import math
+import pathlib
+import sys
+import tomllib
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CONFIGS = ("signoff/ensign_drive.limits.toml", "signoff/ensign_drive.toml")
+
+
+class TableError(Exception):
+    """An input that can't be read as this table needs."""
+
+
+def rows_of_config(root):
+    """[(name, about)] of every [[spec]] row, in the order of the configuration files."""
+    rows = []
+    for name in CONFIGS:
+        path = pathlib.Path(root) / name
+        if not path.is_file():
+            raise TableError(f"{path} does not exist")
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            rows.append((spec["name"], spec.get("about", spec["name"])))
+    return rows
+
+
+def values(text):
+    """{row: {where: (value, unit)}} from values.csv; every value a finite number."""
+    table = {}
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+        raise TableError("values.csv has no header row,where,value,unit")
+    for line in reader:
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"values.csv: {line['row']} at {line['where']}: {line['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"values.csv: {line['row']} at {line['where']}: {value} is not finite")
+        table.setdefault(line["row"], {})[line["where"]] = (value, line["unit"])
+    return table
+
+
+def verdicts(text):
+    """{first cell: (limit, status)} of the tool's table.md (its '|' inside cells escaped)."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("| ") or line.startswith("| Row ") or line.startswith("|---"):
+            continue
+        cells = [cell.strip().replace("\\|", "|") for cell in line.replace("\\|", "\x00").strip("|").split("|")]
+        cells = [cell.replace("\x00", "|") for cell in cells]
+        if len(cells) != 8:
+            raise TableError(f"table.md: a row of {len(cells)} cells, not 8: {line[:60]!r}")
+        found[cells[0]] = (cells[1], cells[7])
+    if not found:
+        raise TableError("table.md holds no rows")
+    return found
+
+
+def at_corner(where, corner):
+    """Whether a values.csv place ('tt', 'tt sample 3', 'tt, sigma of 30 samples') is that corner."""
+    return where == corner or where.startswith((corner + " ", corner + ","))
+
+
+def cell(figures_at, corner):
+    """A row's figure at one corner: the value, its statistic, a span of samples, or a dash."""
+    at = [(where, value) for where, (value, _) in figures_at.items() if at_corner(where, corner)]
+    if not at:
+        return "-"
+    if len(at) > 1:
+        numbers = [value for _, value in at]
+        return f"{min(numbers):.4g} .. {max(numbers):.4g} ({len(numbers)} samples)"
+    where, value = at[0]
+    label = where[len(corner):].strip(" ,")
+    return f"{value:.4g} ({label})" if label else f"{value:.4g}"
+
+
+def table(rows, figures, judged):
+    """The Markdown table: row, limit, unit, one column a corner, status."""
+    head = "| row | limit | unit | " + " | ".join(CORNERS) + " | status |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
+    for name, about in rows:
+        key = about if about in judged else name
+        if key not in judged:
+            raise TableError(f"row {name} is not in the tool's table.md")
+        limit, status = judged[key]
+        at = figures.get(name, {})
+        unit = next(iter(at.values()))[1] if at else ""
+        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cell(at, corner) for corner in CORNERS)
+                     + f" | {status} |")
+    if extra := set(figures) - {name for name, _ in rows}:
+        raise TableError(f"values.csv has rows the configuration does not: {sorted(extra)}")
+    return "\n".join(lines)
+
+
+def main(folder, commit, date):
+    folder = pathlib.Path(folder)
+    try:
+        rows = rows_of_config(".")
+        figures = values((folder / "values.csv").read_text())
+        judged = verdicts((folder / "table.md").read_text())
+        text = table(rows, figures, judged)
+    except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    print(f"<!-- generated by docs/results_table.py from the sign-off run of commit {commit}, {date} -->")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))
