@@ -108,8 +108,9 @@ else
   let park[6] = 1000*v(vfn)[n - 1]
   let k = 0
   foreach ln pb pc idac vfp nb nc vfn
-    let pk = park[k]
-    if abs(pk) <= 50
+    * the distance either way (a parked line can sit a few uV past its rail)
+    let pk = abs(park[k])
+    if pk <= 50
       echo "{$ln}_park_mv = $&pk"
     else
       echo "blk_bias: R6 fails: {$ln} parks $&pk mV from its rail (more than 50 mV); no figure"

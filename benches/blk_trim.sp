@@ -10,7 +10,7 @@
 * sit about 0.4 V above VSS). The code is one swept source decoded into CMOS bit levels, each
 * bit through 1 kohm as from a chip pin. The DAC has its own supply source, so Vdac is the
 * DAC's supply current alone (the diode's 1 uA is ed_bias's).
-* The sink is 1 uA at every corner, so i_unit_na shows the DAC's ratio (design 4.3 nA); in the
+* The sink is 1 uA at every corner, so i_unit_na shows the DAC's ratio (design 4.0 nA); in the
 * product I_u follows ed_bias's leg, which follows the bias current (blk_bias's ib_ua).
 * Figures:
 *   i_unit_na      (I(SNL) at code 63 - at code 0) / 63
@@ -19,8 +19,8 @@
 *                  endpoint line (codes 0 and 63)
 *   i_supply_ua    DAC supply current at code 32
 *   sn_sens_pct    full scale's largest change with SNL (code 63) or SNR (code 0) at 0.2..1.0 V
-*   t_on_us, t_on10_us  from the enable (ENI and the sink step on at 1 us, idac parked at VDD
-*                  before) until I(SNL) at code 63 stays within 1% (0.1 mV of offset at full
+*   t_on_us, t_on10_us  from the enable (ENI and the sink step on again at 11 us, after 10 us
+*                  parked with idac at VDD) until I(SNL) at code 63 stays within 1% (0.1 mV of offset at full
 *                  range) or 10% of its DC value; mostly the 1 uA leg slewing the idac line
 *                  (the units' 1260 um2 of gate and the diode's)
 * Not covered: the buffer's offset (offset bench), ed_bias's real idac leg and its start-up
@@ -30,12 +30,12 @@
 * ---- supplies: the DAC's own (measured) and the stand-in diode's ---------------------------
 Vdac VDD 0 {vdd}
 Vref VDDB 0 {vdd}
-* ENI: high for the DC sweeps; low until 1 us in the transient
-VENI ENI 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
+* ENI: high for the DC sweeps; in the transient high, low from 1 us to 11 us, then high
+VENI ENI 0 dc {vdd} pwl(0 {vdd} 1u {vdd} 1.01u 0 11u 0 11.01u {vdd})
 
-* ---- idac: stand-in for ed_bias's diode and parking switch; 1 uA, on at 1 us in the transient
+* ---- idac: stand-in for ed_bias's diode and parking switch; 1 uA, off from 1 us to 11 us
 XDREF idac idac VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=10 m=60 mult=60 ad=0.145 as=0.145 pd=1.58 ps=1.58
-IREF idac 0 dc 1u pwl(0 0 1u 0 1.1u 1u)
+IREF idac 0 dc 1u pwl(0 1u 1u 1u 1.1u 0 11u 0 11.1u 1u)
 XPARK idac ENI VDDB VDDB sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- code: 0..63 decoded into bits at CMOS levels, 1 kohm pin resistance ------------------
@@ -113,18 +113,18 @@ else
 end
 
 * ---- 3. turn-on at code 63 ------------------------------------------------------------------
-* The start state is an operating point with every unit off (ENI low, the sink off, idac at
-* VDD); the inner nodes of the stacks make it ill-conditioned, so ngspice may reach it by its
-* transient op, which is what it is here: a settled state, not a bias loop's.
+* Starts enabled (the operating point of the DC sweeps), is disabled from 1 us to 11 us, as
+* EN low parks idac at VDD, and is timed from the enable at 11 us. (An operating point with
+* every unit off is ill-conditioned: the stacks' inner nodes float.)
 alter VCODE dc = 63
-tran 20n 20u
+tran 20n 30u
 let n = length(time)
-if time[n - 1] < 19.9e-6
+if time[n - 1] < 29.9e-6
   echo "blk_trim: the transient stopped early; no turn-on figures"
 else
   if const.ifs63 > 0
     let ierr = abs(i(vsnl)/const.ifs63 - 1)
-    let tus = 1e6*time - 1
+    let tus = 1e6*time - 11
     meas tran t_on_us find tus when ierr=0.01 cross=last
     meas tran t_on10_us find tus when ierr=0.1 cross=last
   else
