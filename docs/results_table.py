@@ -59,8 +59,7 @@ def verdicts(text):
     for line in text.splitlines():
         if not line.startswith("| ") or line.startswith("| Row ") or line.startswith("|---"):
             continue
-        cells = [cell.strip().replace("\\|", "|") for cell in line.replace("\\|", "\x00").strip("|").split("|")]
-        cells = [cell.replace("\x00", "|") for cell in cells]
+        cells = [cell.strip().replace("\x00", "|") for cell in line.replace("\\|", "\x00").strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"table.md: a row of {len(cells)} cells, not 8: {line[:60]!r}")
         found[cells[0]] = (cells[1], cells[7])

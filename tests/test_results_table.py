@@ -15,10 +15,14 @@ ROWS = [("settling", "step and back, |OUT| to 1 mV"), ("offset_trimmed", "trimme
         ("offset_untrimmed_sigma", "offset_untrimmed_sigma")]
 
 
+def inputs(values_text=None):
+    """(figures, verdicts) of the case files, or of values_text in place of values.csv."""
+    figures = results_table.values(values_text or (CASES / "values.csv").read_text())
+    return figures, results_table.verdicts((CASES / "table.md").read_text())
+
+
 def built():
-    figures = results_table.values((CASES / "values.csv").read_text())
-    judged = results_table.verdicts((CASES / "table.md").read_text())
-    return results_table.table(ROWS, figures, judged).splitlines()
+    return results_table.table(ROWS, *inputs()).splitlines()
 
 
 def test_each_corner_in_its_column_and_the_tools_verdict_copied():
@@ -28,11 +32,10 @@ def test_each_corner_in_its_column_and_the_tools_verdict_copied():
 
 def test_samples_give_their_span_in_both_orders():
     assert "| -0.3 .. 0.2 (2 samples) |" in built()[3]
-    text = (CASES / "values.csv").read_text().replace("tt sample 1,0.2", "tt sample 1,-0.3X")
-    text = text.replace("tt sample 2,-0.3", "tt sample 2,0.2").replace("-0.3X", "-0.3")
-    figures = results_table.values(text)
-    judged = results_table.verdicts((CASES / "table.md").read_text())
-    assert "| -0.3 .. 0.2 (2 samples) |" in results_table.table(ROWS, figures, judged).splitlines()[3]
+    swapped = (CASES / "values.csv").read_text().replace("tt sample 1,0.2", "tt sample 1,-0.3", 1)
+    swapped = swapped.replace("tt sample 2,-0.3", "tt sample 2,0.2", 1)
+    assert "tt sample 1,-0.3" in swapped and "tt sample 2,0.2" in swapped
+    assert "| -0.3 .. 0.2 (2 samples) |" in results_table.table(ROWS, *inputs(swapped)).splitlines()[3]
 
 
 def test_a_statistic_keeps_its_label():
@@ -44,7 +47,7 @@ def test_escaped_bar_in_a_row_name_is_read():
 
 
 def test_row_missing_from_the_tools_table_fails():
-    figures = results_table.values((CASES / "values.csv").read_text())
+    figures, _ = inputs()
     with pytest.raises(results_table.TableError):
         results_table.table(ROWS + [("startup", "start-up")], figures, {})
 
@@ -59,10 +62,8 @@ def test_garbled_or_missing_value_fails():
 
 
 def test_value_of_a_row_the_configuration_lacks_fails():
-    figures = results_table.values((CASES / "values.csv").read_text())
-    judged = results_table.verdicts((CASES / "table.md").read_text())
     with pytest.raises(results_table.TableError):
-        results_table.table(ROWS[:2], figures, judged)
+        results_table.table(ROWS[:2], *inputs())
 
 
 def test_table_of_the_wrong_shape_fails():

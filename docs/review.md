@@ -15,7 +15,7 @@ corners, by `make` (the whole sign-off run).
 | R3 P pair's knee at 1.5 V, 3.0 V | blk_input (p_pair_top_v, n_pair_bottom_v, P-tail slope), gated by the project's rows input_p_pair_top (>= 1.65 V) and input_n_pair_bottom (<= 1.35 V) at every corner; `make psrr-mismatch` (psrr bench, 30 samples, ss_cold) | shown. P pair on to 1.660 V and N pair from 1.104 V at ss_cold (budget 1.65 / 1.35 V: 10 mV to spare on the P side). `make psrr-mismatch`, 2026-12-24: worst of 30 samples 82.4 dB (VDD, DC), 65.2 dB (VSS, DC), 27.3 dB (100 kHz); all over the 60 / 20 dB rows |
 | R4 summing branches cut off while slewing | settle bench: lowest current of each cascode over each edge (icas_min_ua), and over the input edge itself (icas_edge_min_ua) | shown, with little to spare at ff_cold. Lowest cascode current while slewing: 0.023 uA at ff_cold, 0.21 uA at ss_cold, 0.24 uA at tt, 0.65 to 0.70 uA at the hot corners; across the 20 ns input edge one falls to 8 nA at tt for about 20 ns (design notes, "A cascode almost cuts off at the falling input edge") |
 | R5 supply rejection at 100 kHz | psrr rows at every corner; f_u from the stability bench | shown. 27.6 dB worst (ss_hot) against the 20 dB row: met. The 30 dB stretch is missed at tt, ss_cold and ss_hot (pending) |
-| R6 disable leaves the driver on | iq bench: iq_off_ua, gated by the project's row disabled_current (< 1 uA, every corner); blk_bias: every line's parked voltage, vfp and vfn gated by rows bias_parks_vfp and bias_parks_vfn (within 50 mV) | shown. EN-low current 0.2 to 2 nA over corners (iq); every bias line within 3 uV of its rail (blk_bias) |
+| R6 disable leaves the driver on | iq bench: iq_off_ua, gated by the project's row disabled_current (< 1 uA, every corner); blk_bias: every line's parked voltage, vfp and vfn gated by rows bias_parks_vfp and bias_parks_vfn (within 50 mV) | shown. EN-low current 0.2 to 2 nA over corners (iq); every bias line within 3.3 uV of its rail (idac, the worst; blk_bias) |
 | R7 quiescent sum and class-AB ratio | iq bench: iout_ua at every corner; the project's row output_idle (5 to 20 uA, every corner); the planted fault classab_ratio_exchanged | shown. iout 6.0 (ss_cold) to 17.0 uA (ff_hot); the planted fault moves it to 29.5 uA at ff_hot (`signoff sim` on a patched copy) and the faults check of the whole run passes (output_idle fails under the fault). MP, MN, driver and replicas are unit fingers with ratios in finger count |
 | R8 where the function staircase starts | function bench: level 1 timed from the EN edge (settle_us_lv1) | shown. Level 1 settles 2.5 to 3.6 us after the EN edge over corners |
 | R9 trim range margin | offset bench: trim_range_mv over 30 samples; pytest tests/test_trim.py: samples above and below the range are clamped and reported | shown. Least range 11.77 mV over 30 samples, 11.46 mV over 200 (`make offset-200`, 2026-12-24); design step 0.40 mV (design notes, "Trim step off its design value") |
