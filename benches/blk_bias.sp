@@ -41,7 +41,7 @@ Rt1 0 T1 1k
 Rt0 0 T0 1k
 Vin INP 0 dc 1.5
 XB VDDB 0 EN pb pc nc nb vfp vfn idac ENI ENB ed_bias
-XC VDD 0 INP OUT pb pc nc nb vfp vfn SNL SNR OUT ENI ENB ed_core
+XC VDD 0 VDD 0 INP OUT pb pc nc nb vfp vfn SNL SNR OUT ENI ENB ed_core
 XT VDD 0 T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 Rls OUT ol 300
 Cl ol 0 50p

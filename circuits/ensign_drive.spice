@@ -5,6 +5,6 @@
 * Ports: VDD VSS EN T5 T4 T3 T2 T1 T0 INP INN OUT
 .subckt ensign_drive VDD VSS EN T5 T4 T3 T2 T1 T0 INP INN OUT
 xbias VDD VSS EN pb pc nc nb vfp vfn idac ENI ENB ed_bias
-xcore VDD VSS INP INN pb pc nc nb vfp vfn SNL SNR OUT ENI ENB ed_core
+xcore VDD VSS VDD VSS INP INN pb pc nc nb vfp vfn SNL SNR OUT ENI ENB ed_core
 xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 .ends ensign_drive
