@@ -46,8 +46,8 @@ Vin INP 0 dc 1.5
 * the differential stimulus: DI out of SNR into SNL (bench part, zero for the liveness check)
 Istep SNR SNL dc 0
 
-xbias VDD VSS EN pb pc nc nb vfp vfn idac ENI ENB ed_bias
-xin VDD VSS INP OUT pb pc nc nb vfp vfn SNL SNR SPR GP GN ed_input
+xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
 * spec load, returned to the bench ground
 Rls OUT ol 300
@@ -63,6 +63,8 @@ save v(out) v(inp) v(vdd) v(xbias.rbs) v(gp) v(gn) v(spr) v(snr) v(snl) v(xin.sp
 + @m.xin.xmnt3.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xin.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xin.xmfn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn6.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xin.xmfp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp6.msky130_fd_pr__pfet_g5v0d10v5[id]
 * scalars are kept as variables ($name), since each analysis makes a new current plot
 * ---- 1. liveness: the operating point at INP = 1.5 V against a power-up transient ---------
 op
@@ -125,6 +127,9 @@ let gmpv = vector(5)*0
 let itnv = vector(5)*0
 let itpv = vector(5)*0
 let dvdv = vector(5)*0
+* each half of the floating source as a share of the branch current (%), DI = 0
+let shnv = vector(5)*0
+let shpv = vector(5)*0
 * node voltages at 1.5 V, DI = 0: GP GN SPR SNR SPL SNL FLT FLB tn tp, and Vd (mV)
 let nodev = vector(11)*0
 let k = 0
@@ -146,6 +151,10 @@ foreach lev 025 075 150 225 275
   let const.itnv[const.k] = 1e6*(@m.xin.xmnt1.msky130_fd_pr__nfet_g5v0d10v5[id][1] + @m.xin.xmnt2.msky130_fd_pr__nfet_g5v0d10v5[id][1] + @m.xin.xmnt3.msky130_fd_pr__nfet_g5v0d10v5[id][1])
   let const.itpv[const.k] = 1e6*(abs(@m.xin.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id][1]) + abs(@m.xin.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id][1]) + abs(@m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id][1]))
   let const.dvdv[const.k] = 1000*abs(dvd)
+  let ifn = @m.xin.xmfn1.msky130_fd_pr__nfet_g5v0d10v5[id][1]+@m.xin.xmfn2.msky130_fd_pr__nfet_g5v0d10v5[id][1]+@m.xin.xmfn3.msky130_fd_pr__nfet_g5v0d10v5[id][1]+@m.xin.xmfn4.msky130_fd_pr__nfet_g5v0d10v5[id][1]+@m.xin.xmfn5.msky130_fd_pr__nfet_g5v0d10v5[id][1]+@m.xin.xmfn6.msky130_fd_pr__nfet_g5v0d10v5[id][1]
+  let ifp = abs(@m.xin.xmfp1.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp2.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp3.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp4.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp5.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp6.msky130_fd_pr__pfet_g5v0d10v5[id][1])
+  let const.shnv[const.k] = 100*ifn/(ifn + ifp)
+  let const.shpv[const.k] = 100*ifp/(ifn + ifp)
   if $lev = 150
     let const.nodev[0] = v(gp)[1]
     let const.nodev[1] = v(gn)[1]
@@ -202,6 +211,23 @@ if $ok = 1
   end
   let x = nodev[10]
   echo "vd_mv_cm150 = $&x"
+  * design review R14: both halves of the floating source on at 0.25, 1.5 and 2.75 V
+  let share_min = 100
+  let k = 0
+  foreach lev 025 150 275
+    let x = shnv[k]
+    let y = shpv[k]
+    let k = k + 2
+    echo "floating_share_n_pct_cm$lev = $&x"
+    echo "floating_share_p_pct_cm$lev = $&y"
+    if x < share_min
+      let share_min = x
+    end
+    if y < share_min
+      let share_min = y
+    end
+  end
+  echo "floating_share_pct = $&share_min"
   let k = 0
   foreach nd gp gn spr snr spl snl flt flb tn tp
     let x = nodev[k]
