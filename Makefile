@@ -44,7 +44,7 @@ offset-200:
 
 # The README's table of results, laid out from the last whole sign-off run (`make` first).
 results-table:
-	python3 docs/results_table.py $(dir $(TABLE)) $$(git rev-parse --short HEAD) $$(date -u +%F)
+	python3 doc/results_table.py $(dir $(TABLE)) $$(git rev-parse --short HEAD) $$(date -u +%F)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""The README's results table (docs/results_table.py): layout only, every verdict copied."""
+"""The README's results table (doc/results_table.py): layout only, every verdict copied."""
 
 import importlib.util
 import pathlib
@@ -6,7 +6,7 @@ import pathlib
 import pytest
 
 HERE = pathlib.Path(__file__).parent
-spec = importlib.util.spec_from_file_location("results_table", HERE.parent / "docs" / "results_table.py")
+spec = importlib.util.spec_from_file_location("results_table", HERE.parent / "doc" / "results_table.py")
 results_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results_table)
 
