@@ -34,11 +34,13 @@ accuracy:
 	signoff sim $(CONFIG) settle --corner tt
 	python3 benches/accuracy.py build/signoff/ensign_drive.sim.settle/spec/settle/tt
 
-# Longer runs than CI's (architecture, verification plan; design review R3, R13); their
-# results are quoted, failures too, in the design review table with the date of the run.
+# Design review R3: every figure of the psrr bench over the 30 samples at ss_cold, whose DC
+# figures CI holds in rows psrr_vdd_dc_mismatch and psrr_vss_dc_mismatch.
 psrr-mismatch:
 	signoff sim $(CONFIG) psrr --corner ss_cold --samples 30
 
+# A longer run than CI's (architecture, verification plan; design review R13); its results
+# are quoted, failures too, in the design review table with the date of the run.
 offset-200:
 	signoff sim $(CONFIG) offset --corner tt --samples 200
 
