@@ -5,7 +5,8 @@ TABLE   := build/signoff/ensign_drive/spec/table.md
 VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
-.PHONY: all signoff test pytest venv accuracy psrr-mismatch offset-200 results-table clean
+.PHONY: all signoff test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
+        results-table clean
 
 all: signoff
 
@@ -43,6 +44,43 @@ psrr-mismatch:
 # are quoted, failures too, in the design review table with the date of the run.
 offset-200:
 	signoff sim $(CONFIG) offset --corner tt --samples 200
+
+# The crossings: the block benches, settle and stability at four corners that the five of
+# the locked limits miss, once each, outside CI. Each run has its own --out folder, because
+# signoff sim's default (build/signoff/NAME.sim.BENCH) is shared by the corners of a bench and
+# emptied by each run. At most CROSS_JOBS runs at once; -k lets every run finish, and the
+# target fails if any signoff sim fails (a crash or a missed row). Printouts: build/crossings/*.log
+CROSS_CONFIG  := crossings/ensign_drive.crossings.toml
+CROSS_DIR     := build/crossings
+CROSS_CORNERS := ff_hot_lowv ss_cold_highv ss_cold_rclow ff_hot_rchigh
+CROSS_BENCHES := blk_bias blk_input blk_output blk_trim settle stability
+CROSS_JOBS    ?= 3
+CROSS_RUNS    := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),crossing/$(bench)@$(corner)))
+
+crossings:
+	rm -rf $(CROSS_DIR)
+	@mkdir -p $(CROSS_DIR)
+	@$(MAKE) --no-print-directory -k -j$(CROSS_JOBS) --output-sync=target crossing-runs; status=$$?; \
+	  echo "crossings: $(words $(CROSS_RUNS)) runs, printouts in $(CROSS_DIR)/BENCH.CORNER.log"; \
+	  grep -H "missed\|rror" $(CROSS_DIR)/*.log; \
+	  if [ $$status -ne 0 ]; then echo "crossings: FAILED, a run failed or missed a row"; fi; \
+	  exit $$status
+
+crossing-runs: $(CROSS_RUNS)
+
+# run one bench at one crossing: crossing/BENCH@CORNER
+.PHONY: $(CROSS_RUNS)
+$(CROSS_RUNS): crossing/%:
+	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); \
+	  log=$(CROSS_DIR)/$$bench.$$corner.log; \
+	  echo "crossings: $$bench at $$corner"; \
+	  if signoff sim -j 1 $(CROSS_CONFIG) $$bench --corner $$corner --out $(CROSS_DIR)/$$bench.$$corner \
+	       > $$log 2>&1; then \
+	    cat $$log; echo "crossings: $$bench at $$corner passed, see $$log"; \
+	  else \
+	    status=$$?; cat $$log; echo "crossings: $$bench at $$corner FAILED (exit $$status), see $$log"; \
+	    exit 1; \
+	  fi
 
 # The README's table of results, laid out from the last whole sign-off run (`make` first).
 results-table:
