@@ -7,12 +7,11 @@
 * The step is judged only where the buffer does its job: when |OUT - INP| exceeds 1 mV in
 * the last 1 us of any level (before the step, end of each hold), no t_settle_us is printed
 * and the row fails (a fast edge to a wrong level is not settling).
-* Also printed: t_rise_us, t_fall_us, the tracking error of each level, the slew rate of
+* Also printed: t_rise_us, t_fall_us, the tracking error of each level, and the slew rate of
 * each segment (both pairs on: 0.75 -> 1.25 V rising, 2.25 -> 1.75 V falling; one pair on:
-* 2.2 -> 2.6 V rising, 0.9 -> 0.5 V falling; design review R1), and the lowest current of
-* each summing-branch cascode while slewing (R4: > 0, no branch cuts off) and over the
-* 50 ns of the input edge itself.
-* The cascode probes read the schematic's device names.
+* 2.2 -> 2.6 V rising, 0.9 -> 0.5 V falling; design review R1). The deck reads no device by
+* name; the summing-branch cascodes' currents over the same step (R4) are the block bench
+* blk_slew's.
 * Not covered: mismatch, other step sizes.
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
@@ -38,7 +37,7 @@ Cl ol 0 50p
 Rl OUT 0 10k
 .control
 set num_threads=1
-save v(out) v(inp) @m.x1.xcore.xin.xmpcl.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xcore.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x1.xcore.xin.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id] @m.x1.xcore.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(out) v(inp)
 tran 10n 75.2u 0 10n uic
 * ---- tracking at the end of each level: before the step, end of each hold
 let trk = abs(v(out) - v(inp))
@@ -70,34 +69,6 @@ let slew_rise_two_vus = 0.5/(tr2 - tr1)/1e6
 let slew_rise_one_vus = 0.4/(tr4 - tr3)/1e6
 let slew_fall_two_vus = 0.5/(tf2 - tf1)/1e6
 let slew_fall_one_vus = 0.4/(tf4 - tf3)/1e6
-* ---- lowest current of each cascode over each edge, in uA, signed (> 0: drain to source for
-* the NMOS, source to drain for the PMOS, as ngspice reports both):
-* while slewing, from 50 ns after the edge to 10 us; and over the input edge itself, where
-* the turning-off input device's Cgs couples the edge into its pair's tail for ~20 ns
-let pl = 1e6*@m.x1.xcore.xin.xmpcl.msky130_fd_pr__pfet_g5v0d10v5[id]
-let pr = 1e6*@m.x1.xcore.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[id]
-let nl = 1e6*@m.x1.xcore.xin.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
-let nr = 1e6*@m.x1.xcore.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
-let icas_min_ua = 1e9
-let icas_edge_min_ua = 1e9
-foreach c pl pr nl nr
-  meas tran m1 min $c from=35.05u to=45u
-  meas tran m2 min $c from=55.05u to=65u
-  meas tran e1 min $c from=35u to=35.05u
-  meas tran e2 min $c from=55u to=55.05u
-  echo "icas_rise_ua_$c = $&m1"
-  echo "icas_fall_ua_$c = $&m2"
-  foreach w m1 m2
-    if $w < icas_min_ua
-      let icas_min_ua = $w
-    end
-  end
-  foreach w e1 e2
-    if $w < icas_edge_min_ua
-      let icas_edge_min_ua = $w
-    end
-  end
-end
 echo "t_rise_us = $&t_rise_us"
 echo "t_fall_us = $&t_fall_us"
 echo "track_err_mv = $&track_err_mv"
@@ -105,8 +76,6 @@ echo "slew_rise_two_vus = $&slew_rise_two_vus"
 echo "slew_rise_one_vus = $&slew_rise_one_vus"
 echo "slew_fall_two_vus = $&slew_fall_two_vus"
 echo "slew_fall_one_vus = $&slew_fall_one_vus"
-echo "icas_min_ua = $&icas_min_ua"
-echo "icas_edge_min_ua = $&icas_edge_min_ua"
 if track_err_mv > 1
   echo "settle: OUT misses INP by more than 1 mV at the end of a level; no settling figure"
 else
