@@ -23,8 +23,8 @@ Vin in0 0 pwl(0 0.25 35u 0.25 35.02u 2.75 55u 2.75 55.02u 0.25)
 Rin in0 INP 5k
 
 * ---- the leaf blocks (INN tied to OUT: the follower)
-xbias VDD VSS EN pb pc nc nb vfp vfn idac ENI ENB ed_bias
-xin VDD VSS INP OUT pb pc nc nb vfp vfn SNL SNR SPR GP GN ed_input
+xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
 xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 

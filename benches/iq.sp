@@ -47,8 +47,8 @@ Vainput VDDC vdd_input 0
 Vaoutput VDDC vddo 0
 Vadac VDDC vdd_dac 0
 Vavsso vsso VSSC 0
-xbias vdd_bias VSSC ENC pb pc nc nb vfp vfn idac ENI ENB ed_bias
-xcore vdd_input VSSC vddo vsso INPC OUTC pb pc nc nb vfp vfn SNL SNR OUTC ENI ENB ed_core
+xbias vdd_bias VSSC ENC pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+xcore vdd_input VSSC vddo vsso INPC OUTC pb pc nc nb vfp vfn vap van SNL SNR OUTC ENI ENB ed_core
 xtrim vdd_dac VSSC T5C T4C T3C T2C T1C T0C idac SNL SNR ENI ed_trim
 
 * ---- spec load on each, the 10 kohm returned to Vmid (the input level: no DC load current)

@@ -97,8 +97,6 @@ XMDN13 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.5
 XMDN14 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN15 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN16 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN17 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN18 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MDP: 8 fingers at ~2 uA against its vap replica's one finger at 0.5 uA: the loop MP-MDP
 * idles MP (24 fingers) near the same 10 uA; n-well at VDD, as its replica's
 XMDP1 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -109,7 +107,6 @@ XMDP5 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XMDP6 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP7 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP8 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP9 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS cascodes (nc): W/L 24, room over SN at ff_hot, where GN sits near 0.63 V
 XMNCL FLB nc SNL VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
