@@ -42,6 +42,11 @@ XCCN SNR OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMPOFF GP ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNOFF GN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Miller-return parking (design review R16): SPR at VDD and SNR at VSS while EN is low, so
+* neither follows OUT through its capacitor; minimum devices, no current once parked
+XMKSPR SPR ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKSNR SNR ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * estimated wire loads (dropped once the core is drawn)
 Cw_out OUT VSS 20f
 Cw_gp GP VSS 10f
