@@ -4,7 +4,8 @@
 * supplies (models, temperature, {vdd}).
 * Circuit: ed_bias (EN high through 1 kohm) makes the bias lines and ENI/ENB; ed_input drives its
 * real next stage ed_output (GP, GN, SPR, SNR); the spec load (300 ohm + 50 pF, and 10 kohm to
-* ground) on OUT; INN tied to OUT (follower); INP from an ideal source. Supply through 1 ohm.
+* ground; returned at 1.5 V for the idle operating point) on OUT; INN tied to OUT (follower);
+* INP from an ideal source. Supply through 1 ohm.
 * SNL and SNR carry no trim DAC (code 32 would add about 0.12 uA to each and move Vd by one
 * trim unit, about 0.2 mV).
 * Gm of each pair, with the follower closed: a floating bench source Istep takes DI out of SNR and
@@ -23,6 +24,11 @@
 * per volt of VDD there, since its Vsd is VDD - INP - Vsg - I R (R3's failing case: 10 uA/V);
 * itail_n_slope_uav_cm150: the N tail's gain per volt of INP there.
 * The x axis is INP; OUT (= INN) follows it, so Vd stays small, except near the rails.
+* Floating source (design review R14): at INP = 0.25, 1.5 and 2.75 V, DI = 0, the branch current
+* I_L (both halves' drain currents) and each half's share of it; floating_share_pct = the least.
+* The class-AB loops at idle (an operating point at INP = 1.5 V with the 10 kohm returned at
+* 1.5 V, so no load current): the driver's two currents, MN's idle current, and gm/Id (1/V) of
+* one finger of MDN, MDP, MN and MP, and (gm + gmbs)/Id of MDN and MDP.
 * Node voltages of the first stage at INP = 1.5 V, DI = 0 (headroom): GP, GN, SPR, SNR, SPL, SNL,
 * FLT, FLB, the tail drains tn, tp; and Vd there (vd_mv_cm150, the untrimmed systematic offset).
 * Liveness (design review R10): the operating point at 1.5 V is compared with a power-up transient
@@ -31,8 +37,9 @@
 * Bias current = V(xbias.rbs) / 70.9 kohm (RB at tt; only the ratio is judged).
 * Not covered: mismatch, the trim DAC's load on SNL/SNR, Gm against frequency, the input range
 * while slewing, supply other than the corner's.
-* The device probes read the schematic's names (XMN1, XMN2, XMP1, XMP2, XMNT1-3, XMPT1-3) and
-* have to move to port-level measures once the core is extracted.
+* The device probes read the schematic's names (XMN1, XMN2, XMP1, XMP2, XMNT1-3, XMPT1-3,
+* XMFN1-6, XMFP1-6, XMDN1, XMDP1, and ed_output's XMN1, XMP1): probes of a schematic block
+* bench, which design review R17 allows.
 
 * ---- supply through 1 ohm: DC value for the sweeps, a 10 us ramp from zero for the transient
 VDDs vdds 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -52,7 +59,9 @@ xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
 * spec load, returned to the bench ground
 Rls OUT ol 300
 Cl ol 0 50p
-Rl OUT 0 10k
+Rl OUT rlr 10k
+* the 10 kohm's return: ground, but 1.5 V for the idle operating point of step 4
+Vrl rlr 0 dc 0
 
 .control
 set num_threads=1
@@ -65,6 +74,9 @@ save v(out) v(inp) v(vdd) v(xbias.rbs) v(gp) v(gn) v(spr) v(snr) v(snl) v(xin.sp
 + @m.xin.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xin.xmfn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn5.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmfn6.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xin.xmfp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp6.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
++ @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
++ @m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 * scalars are kept as variables ($name), since each analysis makes a new current plot
 * ---- 1. liveness: the operating point at INP = 1.5 V against a power-up transient ---------
 op
@@ -127,8 +139,10 @@ let gmpv = vector(5)*0
 let itnv = vector(5)*0
 let itpv = vector(5)*0
 let dvdv = vector(5)*0
-* each half of the floating source as a share of the branch current (%), DI = 0
+* each half of the floating source as a share of the branch current (%), and the branch current
+* (uA), DI = 0
 let shnv = vector(5)*0
+let brv = vector(5)*0
 let shpv = vector(5)*0
 * node voltages at 1.5 V, DI = 0: GP GN SPR SNR SPL SNL FLT FLB tn tp, and Vd (mV)
 let nodev = vector(11)*0
@@ -155,6 +169,7 @@ foreach lev 025 075 150 225 275
   let ifp = abs(@m.xin.xmfp1.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp2.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp3.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp4.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp5.msky130_fd_pr__pfet_g5v0d10v5[id][1])+abs(@m.xin.xmfp6.msky130_fd_pr__pfet_g5v0d10v5[id][1])
   let const.shnv[const.k] = 100*ifn/(ifn + ifp)
   let const.shpv[const.k] = 100*ifp/(ifn + ifp)
+  let const.brv[const.k] = 1e6*(ifn + ifp)
   if $lev = 150
     let const.nodev[0] = v(gp)[1]
     let const.nodev[1] = v(gn)[1]
@@ -170,7 +185,33 @@ foreach lev 025 075 150 225 275
   end
   let const.k = const.k + 1
 end
-* ---- 4. figures, only if every check held -------------------------------------------------
+* ---- 4. the class-AB loops at idle: INP = 1.5 V, DI = 0, the 10 kohm returned at 1.5 V -------
+* driver currents (16 MDN, 8 MDP fingers), the idle current through MN (10 fingers), and gm/Id of
+* one finger of each (design notes: the loop's exponent)
+alter vin dc = 1.5
+alter istep dc = 0
+alter vrl dc = 1.5
+op
+let idn_op = 16e6*@m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let idp_op = 8e6*abs(@m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let iq_op = 10e6*@m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_dn = @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_dp = abs(@m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let gmid_n = @m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm]/@m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_p = abs(@m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]/@m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+set idn_op = $&idn_op
+set idp_op = $&idp_op
+set iq_op = $&iq_op
+set gmid_dn = $&gmid_dn
+set gmid_dp = $&gmid_dp
+set gmid_n = $&gmid_n
+set gmid_p = $&gmid_p
+* the drivers' sources are GN and GP, which move with the idle current: (gm + gmbs)/Id
+let gmsid_dn = (@m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gmbs])/@m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmsid_dp = abs((@m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gmbs])/@m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+set gmsid_dn = $&gmsid_dn
+set gmsid_dp = $&gmsid_dp
+* ---- 5. figures, only if every check held -------------------------------------------------
 echo "ibias_op_ua = $ib_op"
 echo "ibias_tran_ua = $ib_tr"
 if $ok = 1
@@ -217,9 +258,11 @@ if $ok = 1
   foreach lev 025 150 275
     let x = shnv[k]
     let y = shpv[k]
+    let z = brv[k]
     let k = k + 2
     echo "floating_share_n_pct_cm$lev = $&x"
     echo "floating_share_p_pct_cm$lev = $&y"
+    echo "branch_ua_cm$lev = $&z"
     if x < share_min
       let share_min = x
     end
@@ -228,6 +271,15 @@ if $ok = 1
     end
   end
   echo "floating_share_pct = $&share_min"
+  echo "driver_n_ua_cm150 = $idn_op"
+  echo "driver_p_ua_cm150 = $idp_op"
+  echo "idle_mn_ua_cm150 = $iq_op"
+  echo "gmid_mdn_cm150 = $gmid_dn"
+  echo "gmid_mdp_cm150 = $gmid_dp"
+  echo "gmid_mn_cm150 = $gmid_n"
+  echo "gmid_mp_cm150 = $gmid_p"
+  echo "gmsid_mdn_cm150 = $gmsid_dn"
+  echo "gmsid_mdp_cm150 = $gmsid_dp"
   let k = 0
   foreach nd gp gn spr snr spl snl flt flb tn tp
     let x = nodev[k]

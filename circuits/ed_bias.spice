@@ -28,20 +28,26 @@ XMSU2 stq nb stp VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd
 XMSU3 ST nb stq VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSD ST nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSE ST ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST pb ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the pull on pb: W=0.42 L=20, a few uA at most; W=1 L=1 pulled pb to 0.8 V and the bias
+* overshot to 6.7 times its final value, and OUT 17 mV past its level, at each EN rise (tt)
+XMST pb ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pc joined to pb while ST is high: pc's sink waits for nb, the last line up, so the NMOS side
+* ran while the PMOS cascodes were still off, GP fell to 0.6 V and OUT overshot 267 mV at
+* ff_cold (startup case d); tied to pb, pc comes down with it and stops near its own level
+* (a pull to VSS overshot it, and OUT 50 mV at ff_hot, case b). Minimum switch, off once ST falls
+XMSTC pc ST pb VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half units: two unit devices in series carry half a unit's current (0.5 uA) with the unit's
 * own width; a half-width device gave 17% less at ss_cold (narrow-width effect)
 
 * pc: PMOS cascode gate, a long diode at 0.5 uA over a half nb unit
-* W=1 L=8: the density of the first cut's W=2 L=8 at 1 uA, the summing mirrors' drains
-* 0.35-0.45 V below VDD
+* W=0.7 L=10: SPL and SPR 0.35-0.45 V below VDD, over the summing mirrors' Vsd,sat at ss_cold
 XMPCB pc pc VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.7 L=10 ad=0.2 as=0.2 pd=1.98 ps=1.98
 XMPCS1 pc nb xpcs VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPCS2 xpcs nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nc: NMOS cascode gate, a long diode at 0.5 uA under a half pb unit
-* W=0.7 L=10: the density of the first cut's W=1.4 L=10 at 1 uA, SNL and SNR ~0.3 V above VSS
+* W=0.6 L=12: SNL and SNR ~0.3 V above VSS, over the summing mirrors' Vds,sat at ss_cold
 XMNCB nc nc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=12 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMNCS1 nc pb xncs VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNCS2 xncs pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -91,6 +97,8 @@ XMKAP vap ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=
 XMKID idac ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKNB nb ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKNC nc ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RB's node held at VSS too: the nb edge at EN's fall coupled it 0.35 V below VSS
+XMKRB rbs ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKVN vfn ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKAN van ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

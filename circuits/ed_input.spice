@@ -58,16 +58,17 @@ XMPCL FLT pc SPL VDD sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48
 XMPCR GP pc SPR VDD sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * left: floating current source, both halves on, sets the branch current I_L
-* NMOS half: 4 unit fingers W=4 L=1 against the one finger of its vfn replica at 0.5 uA: 2 uA
+* NMOS half: 6 unit fingers W=4 L=1 against the one finger of its vfn replica at 0.5 uA; the
+* loop through the bottom mirror (~0.5 uA a unit, as in the replica) gives it ~1.9 uA at tt
 XMFN1 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN2 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN3 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN4 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN5 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN6 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS half: 5 fingers against one of the vfp replica (2.5 uA at equal density): the PMOS half
-* loses share at ss_cold, where the NMOS half runs stronger; n-well on its source FLT, so no
-* body effect (design review R20)
+* PMOS half: 6 fingers against one of the vfp replica, the same ~1.9 uA; each half keeps >= 36%
+* of I_L at every corner and input level (blk_input); n-well on its source FLT, so no body
+* effect (design review R20)
 XMFP1 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP2 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP3 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -43,10 +43,18 @@ XMN8 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XMN9 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller capacitors, MIM 22 x 22 um (about 0.98 pF each, 1.96 pF in all): slew I_tail/Cc
-* of about 3 V/us with both pairs on; top plate (first terminal) on the summing node
-XCCP SPR OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCCN SNR OUT sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* compensate: Miller capacitors from OUT to the summing nodes (the folded cascodes' sources, as
+* Ahuja), each through a zero resistor
+* MIM 18 x 18 um, about 0.66 pF each: f_u about 2 MHz at 1.5 V (tt), and slew I_tail/Cc near
+* 4 V/us with both pairs on; top plate (first terminal) on the summing node's side.
+* 22 x 22 um (0.98 pF) left PSRR at 100 kHz at 29.3 dB at ss_cold; 24 and 26 um slowed settling
+* at ss_cold to 4.2 us and the supply-edge recovery past 1 us
+XCCP SPRZ OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+XCCN SNRZ OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+* zero resistor about 35 kohm (res_high_po W=1 L=110), a zero near 7 MHz: without it the
+* full-scale step overshot 15.7 mV at ff_hot, and EN's rise moved OUT past its level by as much
+XRZP SPR SPRZ VSS sky130_fd_pr__res_high_po W=1 L=110
+XRZN SNR SNRZ VSS sky130_fd_pr__res_high_po W=1 L=110
 
 * disable pulls: minimum devices, they only hold the parked gates (no current once parked)
 XMPOFF GP ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
