@@ -197,6 +197,9 @@ alter vgp dc = 0
 alter vgn dc = $vdd_v
 alter rgp = 1g
 alter rgn = 1g
+* X1's input at the held level: a follower asked for 0 V against OUT held at VDD sank ~10 mA
+* through the 1 mohm hold at ss, -40 C, 3.6 V, past the 10 uV check
+alter vin1 dc = $vdd_v
 alter vh1 dc = $vdd_v
 op
 let x = 1e9*abs(i(viout))
@@ -209,6 +212,7 @@ if 1000*abs(v(out) - $vdd_v) > 0.01
   echo "blk_output: OUT was not held at VDD"
   set ok = 0
 end
+alter vin1 dc = 0
 alter vh1 dc = 0
 op
 let x = 1e9*abs(i(viout))

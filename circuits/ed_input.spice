@@ -14,10 +14,11 @@ XMNT2 tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58
 XMNT3 tn nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * P pair: INP side folds into SNR, INN side into SNL
-* W=40 L=2: sigma(Vth) 1.3 mV a device (12 mV um); well on the common source tp, no body
-* effect (design review R3)
-XMP1 SNR INP sp1 tp sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2 SNL INN sp2 tp sky130_fd_pr__pfet_g5v0d10v5 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* W=80 L=2: sigma(Vth) 0.95 mV a device (12 mV um); a lower Vsg keeps the pair on to 1.66 V
+* at ss, -40 C, 3.0 V with low-R passives (W=40: 1.626 V, under the 1.65 V of design review R3);
+* well on the common source tp, no body effect
+XMP1 SNR INP sp1 tp sky130_fd_pr__pfet_g5v0d10v5 W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMP2 SNL INN sp2 tp sky130_fd_pr__pfet_g5v0d10v5 W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XRP1 tp sp1 VSS sky130_fd_pr__res_high_po W=0.5 L=74
 XRP2 tp sp2 VSS sky130_fd_pr__res_high_po W=0.5 L=74
 * P tail 3 uA: three pb units (W=12 L=8, 1 uA each; Vsd,sat ~0.25 V keeps the pair on to
@@ -25,9 +26,9 @@ XRP2 tp sp2 VSS sky130_fd_pr__res_high_po W=0.5 L=74
 XMPT1 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPT2 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPT3 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* the P pair's n-well to substrate (design review R19): about 50 x 12 um, kit's ps2nw junction
+* the P pair's n-well to substrate (design review R19): about 95 x 12 um, kit's ps2nw junction
 * at zero bias (0.092 fF/um2, 0.58 fF/um), a linear estimate until extraction
-Cwell_tp tp VSS 127f
+Cwell_tp tp VSS 229f
 
 * top summing mirror, low-voltage cascode, input in the left branch (gates at FLT)
 * 10 units W=12 L=8 a side: ~0.5 uA a unit at I_L + I_N/2 (5 uA), the density of the vfp
