@@ -12,6 +12,11 @@
 *   ib_rb_ua       V(rbs) / 70.9 kohm, RB's value at tt (at ss and ff it is off by RB's corner)
 *   pb_v pc_v nc_v nb_v vfp_v vfn_v idac_v   the lines; st_v the start-up node ST (low = off)
 *   i_on_ua        ed_bias's supply current, averaged over 55..59.9 us
+*   vfp_rail_v vap_rail_v vfn_rail_v van_rail_v   R20: each replica line's distance from the
+*                  rail of its feeding device (vfp, vap from VSS; vfn, van from VDD; op);
+*                  vfp_sink_margin_v, vap_sink_margin_v,
+*                  vfn_source_margin_v, van_source_margin_v: Vds - Vdsat of the upper device
+*                  that feeds the line; replica_margin_v the least of the four
 *   ib_op_ua       ib_ua of an operating point (op) with VDD and EN at their DC values; R10:
 *                  ib_op_dev_pct, its deviation from ib_ua, is printed only within 1%
 *   t_bias90_us    from the start of the ramp until ib_ua last crosses 90% of its 59.9 us value;
@@ -19,8 +24,8 @@
 *   i_off_na       ed_bias's supply current with EN low
 *   *_park_mv      R6: each line's distance from the rail it parks on, EN low (pb, pc, idac, vfp
 *                  below VDD; nb, nc, vfn above VSS); a line more than 50 mV away prints none
-* rbs, ST and XMBN1 are read by their schematic names; they move to port-level measures once
-* ed_bias is drawn.
+* rbs, ST, XMBN1, XMVP1, XMVAP1, XMVN1 and XMVAN1 are read by their schematic names; they move
+* to port-level measures if ed_bias is drawn.
 * Not covered: an op started from the zero state (a .nodeset would also seed the uic transient;
 * the startup bench's EN-after-power-up case starts the IP from it), the slow (1 ms) ramp and
 * re-enable (startup bench), supply steps and noise, mismatch, EN toggling faster than the

@@ -5,8 +5,9 @@
 * at 1 Hz (DC) and 100 kHz. The operating point is compared with a power-up transient (bias
 * current within 1 %, OUT within 0.1 mV), or no figure is printed (design review R10).
 * Bias current = V(x1.xbias.rbs) / 70.9 kohm (RB at tt).
-* Not covered: mismatch (a make target runs this bench over the offset seeds at ss_cold, R3),
-* rejection of the input source's ground, supply steps (large signal).
+* Mismatch: rows psrr_vdd_dc_mismatch and psrr_vss_dc_mismatch judge the DC figures over 30
+* fixed-seed samples, and `make psrr-mismatch` prints every figure over them at ss_cold (R3).
+* Not covered: rejection of the input source's ground, supply steps (supply_edge bench).
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
 VDDs vdds 0 dc {vdd} ac 0 pwl(0 0 10u {vdd})

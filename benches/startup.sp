@@ -17,7 +17,8 @@
 * overshoot_mv = the worst case (d included) of OUT beyond its final value after the reference,
 * on the far side from OUT at the reference (0 if none). rail_excursion_mv = the worst of
 * V(node) - V(VDD) and V(VSS) - V(node) over ed_bias's lines (list biasnodes) during b, c and d
-* (0 if none). A failed measure or a case that never started voids both.
+* (0 if none; rows enable_overshoot and enable_rail_excursion). A failed measure or a case that
+* never started voids both.
 * Not covered: supply glitches, EN low for less than 2 us, mismatch.
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
