@@ -1,7 +1,8 @@
 * blk_slew: summing-branch cascodes while slewing the full-scale step
 * The settle bench's step on the leaf blocks, wired as ed_core.spice and ensign_drive.spice
 * wire them, with the cascodes XMPCL, XMPCR, XMNCL, XMNCR of ed_input read by name (design
-* review R4: each keeps a current > 0, so no summing branch cuts off). Printed, not gated.
+* review R4): each one's least current over each edge and while slewing, and how long it stays
+* under 0.1 uA after each edge (icas_off_us, the recovery R4 warns of). Printed, not gated.
 * Not covered: mismatch, other step sizes, the drawn core (this bench stays on the schematic).
 
 * ---- supply through 1 ohm, ramped from zero in 10 us
@@ -57,7 +58,17 @@ let nl = 1e6*@m.xin.xmncl.msky130_fd_pr__nfet_g5v0d10v5[id]
 let nr = 1e6*@m.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[id]
 let icas_min_ua = 1e9
 let icas_edge_min_ua = 1e9
+* how long each cascode stays under 0.1 uA after each edge (us): the recovery that design review
+* R4 warns of, edge and slewing together; icas_off_us = the longest
+let icas_off_us = 0
 foreach c pl pr nl nr
+  let below = $c lt 0.1
+  meas tran o1 integ below from=35u to=45u
+  meas tran o2 integ below from=55u to=65u
+  let off_$c = 1e6*(o1 + o2 + abs(o1 - o2))/2
+  if off_$c > icas_off_us
+    let icas_off_us = off_$c
+  end
   meas tran m1 min $c from=35.05u to=45u
   meas tran m2 min $c from=55.05u to=65u
   meas tran e1 min $c from=35u to=35.05u
@@ -88,6 +99,11 @@ else
   end
   echo "icas_min_ua = $&icas_min_ua"
   echo "icas_edge_min_ua = $&icas_edge_min_ua"
+  foreach c pl pr nl nr
+    let x = off_$c
+    echo "icas_off_us_$c = $&x"
+  end
+  echo "icas_off_us = $&icas_off_us"
 end
 .endc
 .end

@@ -53,7 +53,8 @@ XMNCS1 nc pb xncs VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=2
 XMNCS2 xncs pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * vfn: floating NMOS replica (one W=4 L=1 finger, diode) over a bottom-mirror unit (W=12 L=8,
-* diode), 0.5 uA: the floating NMOS half sees its own terminal voltages, 4 fingers carry 2 uA
+* diode), 0.5 uA: the floating NMOS half sees its own terminal voltages; its 6 fingers carry
+* ~1.9 uA at tt
 XMVN1 vfn pb xsvn VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMVN2 xsvn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRFN vfn vfn xvn VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

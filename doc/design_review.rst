@@ -1,0 +1,160 @@
+ENSIGN-DRIVE design review table
+================================
+
+The findings of the design reviews (Design review of the ENSIGN-DRIVE plan: R1 to R13 on the
+plan, R14 to R19 on the first circuit, R20 and R21 on the repaired input stage) and of a
+second reading of the plan (S1), with the fix, what in this project covers each, and its
+status. Severity: *high*, a binding row or the buffer's function fails in an ordinary case;
+*medium*, a margin, a mode change or a figure that can't be trusted; *low*, a fault of a bench
+or a document with no effect on the circuit. Figures are from the whole sign-off run of
+commit 81c6264 (CI on a clean clone, schematic with estimated wire loads) unless another run
+is named; each bench runs alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
+"Covered" means that the named bench, row, test or make target runs and prints the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 20 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - status
+   * - R1
+     - weak-inversion pairs give I_tail/Gm of 67 mV, so the 2.5 V step slews for 6 us
+     - high
+     - degenerated pairs (I_d R_s about 72 mV), slew in two segments
+     - settle (slew_rise_one_vus and the other three); blk_input, rows input_n_itail_gm and input_p_itail_gm (at least 0.2 V)
+     - met: I_tail/Gm at least 0.205 V (N pair, ss_cold) against 0.2 V; slew at ss_cold 2.15 and 1.10 V/us rising (two pairs, one pair), 3.51 and 1.31 V/us falling, against the plan's 1.6 and 0.8 V/us
+   * - R2
+     - the unity-gain ceiling taken from the output pole, not from phase margin
+     - medium
+     - f_u ceiling from phase margin at ff_cold; Miller capacitors to the cascode nodes
+     - stability (f_u, phase and gain margin at INP 0.25, 1.5, 2.75 V); row phase_margin
+     - met: phase margin at least 67.1 deg (ff_hot); f_u at 1.5 V from 1.77 MHz (ss_hot) to 2.82 MHz (ff_cold); gain margin at least 17.9 dB
+   * - R3
+     - the P pair's knee near 1.5 V at ss_cold, 3.0 V, and supply rejection with mismatch
+     - high
+     - P well on its common source, low-Vsd,sat tails; P pair W = 80 L = 2 after the crossing ss_cold_rclow
+     - blk_input, rows input_p_pair_top and input_n_pair_bottom; rows psrr_vdd_dc_mismatch and psrr_vss_dc_mismatch (30 samples); ``make psrr-mismatch``; ``make crossings``
+     - met: P pair on to 1.690 V and N pair on from 1.104 V at ss_cold, and 1.658 V at the crossing ss_cold_rclow (``make crossings``, commit 7a5122f); over 30 samples at ss_cold, DC supply rejection at least 71.8 dB (VDD) and 78.9 dB (VSS), at 100 kHz at least 30.7 dB (the command of ``make psrr-mismatch``, commit 7a5122f, 2026-12-25)
+   * - R4
+     - a fully steered tail cuts a summing branch off while slewing
+     - medium
+     - I_L at least 1.25 times the largest tail (the plan), set by the floating source
+     - blk_slew (each cascode's least current while slewing and across the input edge); blk_input (branch_ua_cm*)
+     - shown: I_L is 1.25 (ss_cold) to 1.33 (ff_hot) times the largest tail; at each input edge one NMOS cascode still falls under 0.1 uA, for at most 0.089 us (ss_cold), then every cascode carries current while slewing (blk_slew at the five corners, commit 81c6264 with its off-time figure; design notes, "Cascodes off for under 0.1 us at each input edge")
+   * - R5
+     - supply rejection at 100 kHz is set by the Miller capacitors and f_u
+     - medium
+     - equal capacitors, f_u at 1.5 V raised (0.66 pF each with a zero resistor)
+     - psrr rows at every corner; the 30 dB stretch rows; f_u from stability
+     - met, stretch met: at 100 kHz at least 30.98 dB (VDD, ss_hot) against the 20 dB row and the 30 dB stretch
+   * - R6
+     - EN low leaves the class-AB driver on
+     - high
+     - ed_bias parks every line; SPR and SNR parked too (R16)
+     - iq (iq_off_ua), row disabled_current; blk_bias, rows bias_parks_vfp and bias_parks_vfn
+     - met: EN-low current 0.25 to 2.7 nA over corners (iq); every line within 3.3 uV of its rail (idac, the worst; blk_bias)
+   * - R7
+     - the output idle set by W/L ratios of unlike devices, off by the kit's binning
+     - medium
+     - unit fingers W = 4 L = 1 in both class-AB loops, ratios in finger count
+     - iq (iout_ua), row output_idle; the planted fault classab_ratio_exchanged
+     - met, fault caught: output idle 6.56 (ss_cold) to 15.16 uA (ff_hot) at 1.5 V; the planted fault moves it to 3.2 uA at ss_cold and the faults check caught it (1 of 1)
+   * - R8
+     - the function staircase's level 1 not timed from the EN edge
+     - low
+     - timed from the EN edge (specification, part 2)
+     - function (settle_us_lv1); row function_corners
+     - met at the five corners
+   * - R9
+     - trim range 0.8% over the 10 mV row
+     - medium
+     - DAC unit of about 4 nA (design step 0.40 mV), the procedure clamps and reports
+     - offset bench (trim_range_mv, 30 samples), row trim_range; tests/test_trim.py; ``make offset-200``
+     - met: least range 11.72 mV over 30 samples, 10.93 mV over 200 (the command of ``make offset-200``, commit 7a5122f, 2026-12-25); step 0.407 mV; no sample clamped
+   * - R10
+     - an analysis linearised with the bias loop off prints a dead circuit's figures
+     - high
+     - static start-up; every small-signal bench compares its operating point with a power-up transient
+     - stability, psrr, swing, blk_input, blk_output (no figure when they differ); blk_bias, row bias_zero_state
+     - met at the five corners
+   * - R11
+     - only one start-up case tried
+     - medium
+     - start-up cases a1, a2, b, c, and d (R16)
+     - startup (t_start_us and each case's overshoot), rows startup and enable_overshoot
+     - met: worst start-up 3.32 us (ss_hot, case b) against 10 us; case a2 settled when its 1 ms ramp ends
+   * - R12
+     - ngspice's default reltol wider than the 1 mV band
+     - medium
+     - reltol 1e-4 in the configuration's options
+     - ``make accuracy`` (settle at tt with reltol and the time step halved)
+     - met: 1.3362 us against 1.3371 us with reltol and the time step halved, 0.07% (``make accuracy``, commit 81c6264, 2026-12-25), inside 2%
+   * - R13
+     - the untrimmed offset's sigma over its 2.5 mV budget
+     - medium
+     - the trim covers it (no sample clamped); the P pair doubled in area (R3) lowers its share; the split by device is not made
+     - offset bench (vos_untrim_mv, 30 samples); ``make offset-200``
+     - over budget: sigma 2.68 mV over 30 samples and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.26 mV and none is clamped (worst untrimmed 7.77 mV against a least range of 10.93 mV)
+   * - R14
+     - the floating source set nothing; the output idle followed the input level (3.87 uA at ss_cold, INP 0.25 V)
+     - high
+     - summing mirrors with inputs in the left branch; floating source and driver on their own replica lines
+     - rows output_idle, output_idle_in025, output_idle_in275 (iq); row floating_share (blk_input); the W/L scaling run and the loop's equation (design notes); the planted fault re-based
+     - met: idle 5.89 to 15.16 uA over the five corners and three input levels; each half of the floating source at least 35.9% (ss_cold); the W/L run lands within 0.4% of the loop's prediction (design notes)
+   * - R15
+     - a 100 mV edge on either rail kicks OUT by about 50 mV
+     - medium
+     - the kicks balanced between the rails (equal capacitors with zero resistors); a smaller kick needs another return of the capacitors, not tried
+     - supply_edge bench, rows supply_edge (60 mV) and supply_edge_recovery (1 us)
+     - met: at most 54.9 mV (ss_cold), back within 1 mV in at most 0.82 us (ss_hot)
+   * - R16
+     - re-enable at 2.75 V overshot 60 mV; RB's node 0.35 V under VSS
+     - high
+     - SPR and SNR parked; start-up pull weakened; pc joined to pb while the start-up runs; RB's node parked
+     - startup cases b, c, d; rows enable_overshoot (10 mV) and enable_rail_excursion (300 mV)
+     - met: worst overshoot 6.7 mV (ff_hot, case c); the bias lines at most 206.6 mV past a rail (vfn, ff_hot)
+   * - R17
+     - settle, iq and blk_input read devices inside ed_core, which extraction renumbers
+     - high
+     - iq and settle measure at ports (ed_output's own supply ports VDDO and VSSO); device probes only in schematic block benches (blk_input, blk_slew, blk_output's block)
+     - iq, settle; the runs on the extracted core come with the drawn core
+     - port-level measures done; the extracted-core runs are pending (drawn_core)
+   * - R18
+     - a tiny figure (3e-4 uA) taken for a missing unit prefix
+     - low
+     - iq lists iq_off_ua in as_printed
+     - row disabled_current, met at tt alone
+     - met: 0.28 nA at tt, printed as 0.00028 uA and judged as printed
+   * - R19
+     - the P pair's well junction missing from the schematic
+     - medium
+     - Cwell_tp (229 fF, zero-bias estimate from the well's area) and the floating halves' and replica's wells
+     - settle and psrr with it; extraction comes with the drawn core
+     - in the schematic; extracted value pending (drawn_core)
+   * - R20
+     - the vfp replica stack needs 3.02 V at ss_cold; PMOS half at 15%
+     - high
+     - floating PMOS halves in an n-well on FLT, their replica on its own diode node
+     - blk_bias (each line's distance from its rail, sink margins), row replica_headroom; row floating_share
+     - met: least replica margin 0.306 V (vap's sink, ss_cold); vfp 0.589 V above VSS there; floating_share at least 35.9%
+   * - R21
+     - the plan's quiescent items summed to 32.5 uA against 30 uA
+     - medium
+     - recounted at 30.0 uA; replica stacks at 0.5 uA
+     - iq (i_bias_ua, i_input_ua, i_output_ua, i_dac_ua beside iq_ua); rows quiescent and quiescent_stretch
+     - met: 29.80 uA at tt: bias 5.87, input stage 13.42, output 10.26, DAC 0.25 uA, against 5.5, 14, 10 and 0.5
+   * - S1
+     - no gated row checked that OUT equals INP away from tt
+     - high
+     - no settling figure when \|OUT - INP\| exceeds 1 mV at the end of a level; a tracking row at every corner
+     - function and settle; row tracking_corners
+     - met: \|OUT - INP\| at most 0.49 mV (ff_hot) at the five corners
+
+Also found with R19: one DAC trims both pairs at 1.5 V, so at the ends of the input range the
+trimmed offset is several millivolts. The README states where the offset is trimmed and prints
+the trimmed offset over input level and temperature beside it (rows offset_trimmed_cm and
+offset_trimmed_temp); the datasheet's plot against input level comes with the datasheet.

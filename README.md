@@ -6,98 +6,123 @@ microcontroller's DAC pin. g5v0d10v5 transistors only, VDD 3.0 to 3.6 V, -40 to 
 1 mV in under 5 us, with its offset trimmed by a 6-bit current DAC to within 0.5 mV.
 
 Its technique: a floating current source inside the rail-to-rail folded-cascode input stage,
-with a class-AB driver of half its W/L beside it, drives the output gates directly, with no
-intermediate stage (Kim et al., "Low-Power, High Slew-Rate OP-AMP for Large Size, High
-Resolution TFT-LCDs", section 2). The output's idle current follows from the finger ratios
-of that pair and of its replicas in the bias block.
+with a class-AB driver beside it, drives the output gates directly, with no intermediate stage
+(Kim et al., "Low-Power, High Slew-Rate OP-AMP for Large Size, High Resolution TFT-LCDs",
+section 2). Two low-voltage cascoded summing mirrors take their inputs in the branch of the
+floating source, so the source sets the branch current; the driver carries that current and
+places the output gates. The floating source and the driver each sit on their own replica
+lines from the bias block, and the finger ratios of those translinear loops set the output's
+idle current (10.25 uA at tt; 5.9 to 15.2 uA over the corners and input levels).
 
-This is the first circuit: every block on first-cut transistors (hand-written SPICE, one
-block a file, the reason for each size beside the device), judged on the schematic with
-estimated wire loads. The core is not drawn yet, and the model and datasheet are not built
-(see "Open items").
+Where the offset is trimmed: at INP = 1.5 V and 27 C (tt supply), by the two-code procedure in
+trim/, to within 0.5 mV of zero (row offset_trimmed). One DAC trims both input pairs there, so
+away from that point the trimmed offset is larger. Over 30 samples at tt (the sign-off run
+below): -0.19 to +0.26 mV at 1.5 V and 27 C; -3.71 to +3.63 mV across INP 0.25 to 2.75 V
+(offset_trimmed_cm); -1.02 to +1.19 mV at -40 and 85 C, INP 1.5 V (offset_trimmed_temp). Over
+200 samples (the command of `make offset-200`, commit 7a5122f): -4.28 to +4.91 mV at INP
+0.25 V, -2.96 to +3.62 mV at 2.75 V, -1.78 to +1.46 mV over temperature.
+
+Every block is SPICE written by hand, one block a file, with the reason for each size beside
+the device (the trim DAC's 288 unit lines are typed out by the script beside it), judged on the
+schematic with estimated wire loads. The core is not drawn yet, and the model and datasheet
+are not built (see "Open items").
 
 ## Block diagram
 
 ```
- EN ─► ed_bias ── pb pc nc nb vfp vfn ─────────┐   bias lines, all parked when EN is low
-        beta multiplier, static start-up,      │
-        enable inverters ── ENI ENB ─────┐     │
-                         idac ──┐        │     ▼
+ EN ─► ed_bias ── pb pc nc nb ── vfp vfn ── vap van ─┐   bias and replica lines, parked
+        beta multiplier, static start-up,            │   at their rails when EN is low
+        enable inverters ── ENI ENB ───────┐         │
+                         idac ──┐          │         ▼
  T5..T0 ─► ed_trim ─────────────┴─► SNL SNR ┌──────────────── ed_core ───────────────┐
            6-bit binary PMOS DAC,           │ ed_input                 ed_output    │
            units steered to SNL or SNR      │ N pair + P pair          MP  MN       │
-                                            │ folded cascode    GP ─►  common       ├─► OUT ─┬─ 300R ─ 50p ─┐
- INP ──────────────────────────────────────►│ floating source   GN ─►  source       │        └─ 10k ────────┤
- INN ◄── OUT (follower, tied at the pin) ──►│ + class-AB driver ◄─ SPR SNR ─ Cc     │                    ground
+                                            │ folded cascode,   GP ─►  common       ├─► OUT ─┬─ 300R ─ 50p ─┐
+ INP ──────────────────────────────────────►│ summing mirrors   GN ─►  source       │        └─ 10k ────────┤
+ INN ◄── OUT (follower, tied at the pin) ──►│ floating source ◄─ SPR SNR ─ Rz Cc    │                    ground
+                                            │ + class-AB driver        VDDO VSSO    │
                                             └────────────────────────────────────────┘
 ```
 
 | block | file | what it is |
 |---|---|---|
-| ensign_drive | circuits/ensign_drive.spice | top level: ed_bias, ed_core, ed_trim; pins VDD VSS EN T5..T0 INP INN OUT |
+| ensign_drive | circuits/ensign_drive.spice | top level: ed_bias, ed_core, ed_trim; pins VDD VSS EN T5..T0 INP INN OUT; ties the output stage's VDDO and VSSO to VDD and VSS |
 | ed_core | circuits/ed_core.spice | ed_input + ed_output (the part to be drawn) |
-| ed_input | circuits/ed_input.spice | degenerated N and P pairs, folded cascode, floating current source, class-AB driver |
-| ed_output | circuits/ed_output.spice | MP (12 fingers), MN (5 fingers), Miller capacitors to the cascode nodes (2 x 0.98 pF MIM), disable pulls |
-| ed_bias | circuits/ed_bias.spice | constant-gm beta multiplier on res_high_po with static start-up, cascode and replica legs, enable inverters, parking switches |
-| ed_trim | circuits/ed_trim.spice | 63 long-L PMOS units in binary groups, steered to SNL or SNR, bit inverters |
+| ed_input | circuits/ed_input.spice | degenerated N and P pairs, folded cascode into two low-voltage cascoded summing mirrors, floating current source (vfn, vfp) and class-AB driver (van, vap) |
+| ed_output | circuits/ed_output.spice | MP (24 unit fingers), MN (10), Miller capacitors to the summing nodes (2 x 0.66 pF MIM, each through a 35 kohm zero resistor), disable pulls and parks of SPR and SNR |
+| ed_bias | circuits/ed_bias.spice | constant-gm beta multiplier on res_high_po with static start-up, cascode legs, replica stacks for vfn, vfp, van and vap, enable inverters, parking switches |
+| ed_trim | circuits/ed_trim.spice | 63 long-L PMOS units in binary groups, steered to SNL or SNR, bit inverters; the unit lines typed out by circuits/ed_trim_units.py |
 
 ## Results
 
 Every row of the sign-off configuration, from the whole sign-off run (`make test`, through
-`.ci/run` on a clean clone with an empty HOME) of commit 23bc553 on 2026-12-24: each figure
+`.ci/run` on a clean clone with an empty HOME) of commit 81c6264 on 2026-12-25: each figure
 at each of the five corners (tt 3.3 V 27 C; ss 3.0 V at -40 and 85 C; ff 3.6 V at -40 and
 85 C), on the schematic with estimated wire loads; offset rows over 30 fixed-seed mismatch
-samples at tt. The limit and the status of each row are the sign-off tool's; stretch rows
-gate nothing. Rows from function_tt to psrr_vss_100k_stretch are the specification's
-(locked); the rest are the project's own, from the architecture's block budgets and the
-design review. The run's verdict: **SIGNOFF OPEN** (not signed off): everything that fails
-is on the pending list, today model_settling (no model yet). The planted fault
-(classab_ratio_exchanged) was caught. That CI run took 302 s on this machine (8 cores as
-`nproc` reports them).
+samples at tt, the supply-rejection mismatch rows over 30 at ss_cold. The limit and the status
+of each row are the sign-off tool's; stretch rows gate nothing. Rows from function_tt to
+psrr_vss_100k_stretch are the specification's (locked); the rest are the project's own, from
+the architecture's block budgets and the design review. The run's verdict: **SIGNOFF OPEN**
+(not signed off): everything that fails is on the pending list, today model_settling (no
+model yet). The planted fault (classab_ratio_exchanged) was caught. That CI run took 593 s on
+this machine (8 cores as `nproc` reports them).
 
-<!-- generated by doc/results_table.py from the sign-off run of commit 23bc553, 2026-12-24 -->
+<!-- generated by doc/results_table.py from the sign-off run of commit 81c6264, 2026-12-25 -->
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at most 1 | mV | 0.2862 | - | - | - | - | met on the schematic |
-| function_corners | at most 5 | us | 3.082 | 3.122 | 3.592 | 2.525 | 2.994 | met on the schematic |
-| settling | at most 5 | us | 1.935 | 2.967 | 2.498 | 1.547 | 1.292 | met on the schematic |
-| offset_trimmed | at least -0.5, at most 0.5 | mV | -0.2043 .. 0.2144 (30 samples) | - | - | - | - | met on the schematic |
-| offset_untrimmed_sigma | no limit | mV | 3.146 (sigma of 30 samples) | - | - | - | - | measured on the schematic (stretch) |
-| offset_trimmed_cm | no limit | mV | -4.992 .. 4.096 (30 samples) | - | - | - | - | measured on the schematic (stretch) |
-| offset_trimmed_temp | no limit | mV | -1.816 .. 1.188 (30 samples) | - | - | - | - | measured on the schematic (stretch) |
-| trim_range | at least 10 | mV | 12.97 | - | - | - | - | met on the schematic |
-| trim_step | no limit | mV | 0.4119 | - | - | - | - | measured on the schematic (stretch) |
-| phase_margin | at least 50 | deg | 78.73 | 79.68 | 80.2 | 76.77 | 76.31 | met on the schematic |
-| psrr_vdd_dc | at least 60 | dB | 96.71 | 97.96 | 111.5 | 95.21 | 94.22 | met on the schematic |
-| psrr_vss_dc | at least 60 | dB | 102.3 | 105.3 | 97.27 | 99.14 | 97.76 | met on the schematic |
-| psrr_vdd_100k | at least 20 | dB | 29.69 | 27.71 | 27.61 | 32.09 | 32 | met on the schematic |
-| psrr_vss_100k | at least 20 | dB | 29.81 | 27.85 | 27.69 | 32.28 | 32.11 | met on the schematic |
-| swing_high | at most 150 | mV | 49.73 | 43 | 60.43 | 39.18 | 54.71 | met on the schematic |
-| swing_low | at most 150 | mV | 37.41 | 29.93 | 47.06 | 29.47 | 44.54 | met on the schematic |
-| quiescent | at most 60 | uA | 31.97 | - | - | - | - | met on the schematic |
-| startup | at most 10 | us | 2.931 | 2.911 | 3.463 | 2.349 | 2.583 | met on the schematic |
+| function_tt | at most 1 | mV | 0.3913 | - | - | - | - | met on the schematic |
+| function_corners | at most 5 | us | 2.053 | 1.978 | 2.638 | 1.867 | 1.965 | met on the schematic |
+| settling | at most 5 | us | 1.336 | 2.15 | 1.942 | 1.018 | 0.8116 | met on the schematic |
+| offset_trimmed | at least -0.5, at most 0.5 | mV | -0.1927 .. 0.2551 (30 samples) | - | - | - | - | met on the schematic |
+| offset_untrimmed_sigma | no limit | mV | 2.684 (sigma of 30 samples) | - | - | - | - | measured on the schematic (stretch) |
+| offset_trimmed_cm | no limit | mV | -3.706 .. 3.629 (30 samples) | - | - | - | - | measured on the schematic (stretch) |
+| offset_trimmed_temp | no limit | mV | -1.02 .. 1.195 (30 samples) | - | - | - | - | measured on the schematic (stretch) |
+| trim_range | at least 10 | mV | 12.82 | - | - | - | - | met on the schematic |
+| trim_step | no limit | mV | 0.4069 | - | - | - | - | measured on the schematic (stretch) |
+| phase_margin | at least 50 | deg | 74.23 | 78.53 | 77.95 | 69.6 | 67.13 | met on the schematic |
+| psrr_vdd_dc | at least 60 | dB | 101.8 | 108.9 | 100.4 | 99.32 | 99.94 | met on the schematic |
+| psrr_vss_dc | at least 60 | dB | 123.1 | 106.6 | 93.43 | 107 | 117.6 | met on the schematic |
+| psrr_vdd_100k | at least 20 | dB | 33.08 | 31.07 | 30.98 | 35.47 | 35.42 | met on the schematic |
+| psrr_vss_100k | at least 20 | dB | 33.27 | 31.34 | 31.13 | 35.74 | 35.54 | met on the schematic |
+| swing_high | at most 150 | mV | 50.17 | 42.09 | 61.72 | 38.19 | 56.35 | met on the schematic |
+| swing_low | at most 150 | mV | 35.25 | 26.48 | 46.51 | 25.36 | 43.7 | met on the schematic |
+| quiescent | at most 60 | uA | 29.8 | - | - | - | - | met on the schematic |
+| startup | at most 10 | us | 2.462 | 2.082 | 3.324 | 1.557 | 1.927 | met on the schematic |
 | model_settling | at most 15 |  | - | - | - | - | - | not measured |
-| quiescent_stretch | at most 30 | uA | 31.97 | - | - | - | - | missed on the schematic (stretch) |
-| psrr_vdd_100k_stretch | at least 30 | dB | 29.69 | 27.71 | 27.61 | 32.09 | 32 | missed on the schematic (stretch) |
-| psrr_vss_100k_stretch | at least 30 | dB | 29.81 | 27.85 | 27.69 | 32.28 | 32.11 | missed on the schematic (stretch) |
-| output_idle | at least 5, at most 20 | uA | 10.54 | 6.046 | 9.36 | 11.93 | 16.98 | met on the schematic |
-| tracking_corners | at most 1 | mV | 0.2862 | 0.2116 | 0.2849 | 0.2594 | 0.3023 | met on the schematic |
-| disabled_current | at most 1 | uA | 0.0002985 | 0.0002538 | 0.000399 | 0.0002048 | 0.00214 | met on the schematic |
-| input_p_pair_top | at least 1.65 | V | 2.036 | 1.66 | 1.784 | 2.283 | 2.393 | met on the schematic |
+| quiescent_stretch | at most 30 | uA | 29.8 | - | - | - | - | met on the schematic (stretch) |
+| psrr_vdd_100k_stretch | at least 30 | dB | 33.08 | 31.07 | 30.98 | 35.47 | 35.42 | met on the schematic (stretch) |
+| psrr_vss_100k_stretch | at least 30 | dB | 33.27 | 31.34 | 31.13 | 35.74 | 35.54 | met on the schematic (stretch) |
+| output_idle | at least 5, at most 20 | uA | 10.25 | 6.561 | 10.03 | 10.07 | 15.16 | met on the schematic |
+| tracking_corners | at most 1 | mV | 0.3913 | 0.2945 | 0.4262 | 0.332 | 0.4927 | met on the schematic |
+| disabled_current | at most 1 | uA | 0.0002796 | 0.0002676 | 0.0007255 | 0.0002451 | 0.002746 | met on the schematic |
+| input_p_pair_top | at least 1.65 | V | 2.073 | 1.69 | 1.826 | 2.316 | 2.437 | met on the schematic |
 | input_n_pair_bottom | at most 1.35 | V | 1.065 | 1.104 | 1.038 | 1.095 | 1.051 | met on the schematic |
-| input_n_itail_gm | at least 0.2 | V | 0.2786 | 0.2047 | 0.3233 | 0.2236 | 0.3544 | met on the schematic |
-| input_p_itail_gm | at least 0.2 | V | 0.3101 | 0.2354 | 0.3513 | 0.2589 | 0.3892 | met on the schematic |
-| output_source_drive | at least 285 | uA | 898.7 | 902.1 | 663.7 | 1258 | 917.8 | met on the schematic |
-| output_sink_drive | at least 285 | uA | 1185 | 1285 | 842.1 | 1668 | 1125 | met on the schematic |
+| input_n_itail_gm | at least 0.2 | V | 0.2786 | 0.2047 | 0.3233 | 0.2236 | 0.3543 | met on the schematic |
+| input_p_itail_gm | at least 0.2 | V | 0.302 | 0.2294 | 0.3433 | 0.2519 | 0.3785 | met on the schematic |
+| output_source_drive | at least 285 | uA | 877.1 | 907.3 | 637.8 | 1272 | 875.7 | met on the schematic |
+| output_sink_drive | at least 285 | uA | 1224 | 1410 | 823.3 | 1897 | 1114 | met on the schematic |
 | dac_supply | at most 0.5 | uA | 0.2505 | 0.2482 | 0.2499 | 0.2535 | 0.255 | met on the schematic |
-| bias_zero_state | at most 1 | % | 7.241e-07 | 4.457e-06 | 3.603e-06 | 3.674e-06 | 3.428e-05 | met on the schematic |
-| bias_parks_vfp | at most 50 | mV | 1.605e-05 | 7.19e-06 | 1.862e-05 | 5.711e-06 | 2.67e-05 | met on the schematic |
-| bias_parks_vfn | at most 50 | mV | 1.281e-06 | 9.39e-09 | 9.511e-06 | 4.803e-08 | 1.051e-05 | met on the schematic |
+| bias_zero_state | at most 1 | % | 3.142e-06 | 3.976e-06 | 7.825e-08 | 3.673e-06 | 2.847e-05 | met on the schematic |
+| bias_parks_vfp | at most 50 | mV | 0.0006995 | 0.0005902 | 0.001122 | 0.000408 | 0.0007706 | met on the schematic |
+| bias_parks_vfn | at most 50 | mV | 8.182e-05 | 8.23e-05 | 6.354e-05 | 5.768e-05 | 0.0001117 | met on the schematic |
+| floating_share | at least 30 | % | 39.1 | 35.94 | 38.56 | 36.94 | 36.74 | met on the schematic |
+| replica_headroom | at least 0.1 | V | 0.9035 | 0.3064 | 0.7176 | 1.061 | 1.451 | met on the schematic |
+| psrr_vdd_dc_mismatch | at least 60 | dB | - | 71.83 .. 103.2 (30 samples) | - | - | - | met on the schematic |
+| psrr_vss_dc_mismatch | at least 60 | dB | - | 78.91 .. 128.9 (30 samples) | - | - | - | met on the schematic |
+| output_idle_in025 | at least 5, at most 20 | uA | 9.323 | 5.954 | 9.145 | 9.142 | 13.79 | met on the schematic |
+| output_idle_in275 | at least 5, at most 20 | uA | 9.298 | 5.888 | 8.994 | 9.181 | 14.18 | met on the schematic |
+| supply_edge | at most 60 | mV | 54.8 | 54.87 | 53.47 | 51.98 | 46.84 | met on the schematic |
+| supply_edge_recovery | at most 1 | us | 0.5278 | 0.6933 | 0.8161 | 0.3522 | 0.4357 | met on the schematic |
+| enable_overshoot | at most 10 | mV | 2.938 | 1.057 | 2.192 | 0.8098 | 6.725 | met on the schematic |
+| enable_rail_excursion | at most 300 | mV | 181.2 | 145.8 | 184.2 | 167.4 | 206.6 | met on the schematic |
 
-Also recorded (make targets, 2026-12-24): `make offset-200`: untrimmed sigma 2.98 mV, least
-trim range 11.46 mV, trimmed offset within +-0.227 mV over 200 samples; `make psrr-mismatch`:
-worst of 30 samples at ss_cold 82.4 dB (VDD, DC), 65.2 dB (VSS, DC), 27.3 dB (100 kHz);
-`make accuracy`: settling 1.9345 us against 1.9351 us with reltol and step halved (0.03%).
+Also recorded (2026-12-25, commit 7a5122f, whose circuits and benches those of 81c6264 are):
+the command of `make offset-200`: untrimmed sigma 2.80 mV, least trim range 10.93 mV, trimmed
+offset -0.210 to +0.255 mV over 200 samples, none clamped; the command of
+`make psrr-mismatch`: worst of 30 samples at ss_cold 71.8 dB (VDD, DC), 78.9 dB (VSS, DC),
+30.7 dB (VDD, 100 kHz); `make crossings`: every row met at the four crossings (design notes,
+"Crossings of the corners"). At commit 81c6264: `make accuracy`: settling 1.3362 us against
+1.3371 us with reltol and step halved (0.07%).
 
 ## Commands
 
@@ -107,8 +132,9 @@ worst of 30 samples at ss_cold 82.4 dB (VDD, DC), 65.2 dB (VSS, DC), 27.3 dB (10
 
 Other targets: `make accuracy` (settling with reltol and the time step halved, design review
 R12), `make psrr-mismatch` (supply rejection over 30 mismatch samples at ss_cold, R3),
-`make offset-200` (the offset bench over 200 samples, R13). While designing, one bench at
-one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`.
+`make offset-200` (the offset bench over 200 samples, R13), `make crossings` (the block
+benches, settle and stability at four corner crossings outside CI). While designing, one
+bench at one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`.
 
 ## Tools it needs
 
@@ -125,9 +151,15 @@ one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`.
 - circuits/: one block a file. benches/: plain ngspice decks, one per row group, and the
   block benches (blk_*). trim/: the two-code trim procedure and the offset command bench.
   tests/: pytest cases (inputs in tests/cases/) and the planted fault (tests/faults/).
-  signoff/: the configuration, the locked limits (a copy, never edited) and the pending list.
-  doc/: the design review table and the design notes.
+  signoff/: the configuration, the locked limits (copies, never edited) and the pending list.
+  crossings/: the configuration of the corner crossings (`make crossings`, outside CI).
+  doc/: the design review table (design_review.rst) and the design notes.
 
 ## Open items
 
-Everything not met or not built stands in signoff/pending, which every sign-off run prints.
+Everything not met or not built stands in signoff/pending, which every sign-off run prints:
+today the model (and with it row model_settling), the drawn core, the datasheet, the planted
+faults that come with the model and the layout, and three budgets of the architecture that
+the circuit misses (untrimmed offset sigma, Miller capacitance, and an NMOS cascode off for up
+to 0.09 us at each input edge). The design review table, doc/design_review.rst, gives each
+finding's status.

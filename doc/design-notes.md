@@ -1,10 +1,12 @@
 # ENSIGN-DRIVE design notes
 
-Each design failure met while building the first circuit: what was seen, the cause, the fix,
-and the run that shows it. Runs named `signoff sim ... BENCH --corner C` were made with
-`signoff sim signoff/ensign_drive.toml BENCH --corner C` on the schematic (kind models,
-estimated wire loads); "first-cut development runs" were plain ngspice runs of earlier drafts
-whose logs were not kept.
+Each design failure met while building the circuit: what was seen, the cause, the fix, and
+the run that shows it. Runs named `signoff sim ... BENCH --corner C` were made with
+`signoff sim signoff/ensign_drive.toml BENCH --corner C` on the schematic (kit models,
+estimated wire loads) at the commit named; "first-cut development runs" were plain ngspice
+runs of earlier drafts whose logs were not kept. The first sections are the first circuit's;
+the sections from "The floating source set nothing" on are the second circuit's, the
+technique as the architecture plans it.
 
 ## Start-up device longer than the kit allows
 - Seen: the first start-up pull-up, one PMOS of L = 40 um, was refused by the models (no
@@ -54,8 +56,9 @@ whose logs were not kept.
 - Cause: the 20 ns input edge turns the N pair's INP device off; its gate-source capacitance
   pulls the pair's tail down for one edge time, and the INN device briefly draws 4.8 uA of
   the 5 uA folding source.
-- Fix: none needed for settling (it recovers within the edge); the settle bench prints the
-  slewing minimum and the edge minimum apart, so the first stays the R4 figure.
+- Fix: none needed for settling (it recovers within the edge); the settle bench printed the
+  slewing minimum and the edge minimum apart, so the first stayed the R4 figure. Both moved
+  to the block bench blk_slew in the second circuit (the settle bench reads no device now).
 
 ## OUT misses INP by 1.08 mV at ff_hot: cascodes out of headroom
 - Seen: function bench at ff_hot: |OUT - INP| = 1.08 mV at the end of the 0.25 V levels
@@ -101,3 +104,251 @@ whose logs were not kept.
 - blk_trim's turn-on transient started from an operating point with every unit off, which
   ngspice reached only by its transient fallback (the stacks' inner nodes float); it now
   starts enabled, parks for 10 us and is timed from the second enable.
+
+## The floating source set nothing (design review R14)
+- Seen: in the first circuit the top of the summing circuit was fixed folding sources, so the
+  left branch carried the folding current less the N pair's share, whatever the floating
+  source did: its NMOS half carried about 2%, and halving it left the output idle current at
+  10.54 uA (tt). The idle current followed the input level instead: 3.87 uA at ss_cold with
+  INP and the 10 kohm return at 0.25 V, under the 5 uA floor (design review R14).
+- Cause: the idle current was set by a translinear loop through the replicas in ed_bias, not
+  by the floating source; nothing in the branch was defined by the source's W/L.
+- Fix: the technique as planned. Two low-voltage cascoded mirrors of long-L devices (10 units
+  W=12 L=8 a side) take their inputs in the left branch, so the floating source (6 NMOS and
+  6 PMOS unit fingers W=4 L=1 on vfn and vfp) defines the branch current I_L with both halves
+  on, and the mirrors copy it to the right branch. The class-AB driver (16 NMOS, 8 PMOS unit
+  fingers) carries I_L on its own lines van and vap and places GP and GN; each pair of lines
+  comes from its own replica stacks in ed_bias, so the finger ratios set the idle current:
+  Vgs(MN, I_q/10) + Vgs(MDN, I_DN/16) = 2 Vgs(one finger, 0.5 uA), and the same on the PMOS
+  side (MP 24 fingers, MDP 8, replicas 2 and 1 fingers). The floating PMOS halves sit in an
+  n-well tied to their source FLT and their replica in one tied to its diode node (R20).
+- Shows it: the tables below, from the whole sign-off run of commit 81c6264 (iq bench:
+  iout_ua, iout_ua_in025, iout_ua_in275; blk_input: floating_share_*_pct_cm*, branch_ua_cm*).
+
+Output idle current (uA), INP = OUT with the 10 kohm returned there (rows output_idle,
+output_idle_in025, output_idle_in275: 5 to 20 uA):
+
+| corner | INP 0.25 V | INP 1.5 V | INP 2.75 V |
+|---|---|---|---|
+| tt (3.3 V, 27 C) | 9.32 | 10.25 | 9.30 |
+| ss_cold (3.0 V, -40 C) | 5.95 | 6.56 | 5.89 |
+| ss_hot (3.0 V, 85 C) | 9.15 | 10.03 | 8.99 |
+| ff_cold (3.6 V, -40 C) | 9.14 | 10.07 | 9.18 |
+| ff_hot (3.6 V, 85 C) | 13.79 | 15.16 | 14.18 |
+
+Each half of the floating source as a share of the branch current I_L (%), and I_L (uA), at
+INP 0.25, 1.5 and 2.75 V (row floating_share: each half at least 30%):
+
+| corner | 0.25 V: N / P, I_L | 1.5 V: N / P, I_L | 2.75 V: N / P, I_L | I_L / largest tail at 1.5 V |
+|---|---|---|---|---|
+| tt | 39.1 / 60.9, 4.30 | 49.9 / 50.1, 3.88 | 60.9 / 39.1, 4.35 | 1.30 |
+| ss_cold | 42.5 / 57.5, 2.70 | 53.6 / 46.4, 2.45 | 64.1 / 35.9, 2.76 | 1.25 |
+| ss_hot | 38.6 / 61.4, 4.31 | 48.9 / 51.1, 3.90 | 59.7 / 40.3, 4.36 | 1.32 |
+| ff_cold | 40.5 / 59.5, 4.07 | 52.0 / 48.0, 3.66 | 63.1 / 36.9, 4.12 | 1.28 |
+| ff_hot | 36.7 / 63.3, 6.39 | 47.6 / 52.4, 5.75 | 55.6 / 44.4, 6.20 | 1.33 |
+
+The loop's equation against a run that scales the floating source. Differentiating the NMOS
+loop, with van fixed by its replica and the driver's source at GN, which moves with the idle
+current:
+
+    d ln I_q = -(gm/Id)_MN / ((gm + gmbs)/Id)_MDN x d ln I_DN = -k_n d ln I_DN
+
+and the same on the PMOS side (k_p). With I_DN + I_DP = I_L, the idle current moves as
+I_q ~ I_L^-k with k = I_L / (I_DN / k_n + I_DP / k_p). The floating source's fingers were
+given W = 2, 4 (the design) and 8 um in copies of the project, and blk_input was run on each
+(`signoff sim ... blk_input --corner tt` at commit f09c09d, the copies differing only in
+XMFN1-6 and XMFP1-6; the bench prints I_L, I_DN, I_DP, MN's idle current and gm/Id at the
+idle operating point, INP 1.5 V). At W = 4 um: I_DN 2.288, I_DP 1.591 uA, (gm/Id) 17.29 (MN)
+and 17.44 (MP), (gm + gmbs)/Id 25.53 (MDN) and 25.34 (MDP) per volt, so k_n = 0.677,
+k_p = 0.688 and k = 0.68.
+
+| floating fingers | I_L (uA) | idle, predicted from I_L (uA) | idle, simulated (uA) |
+|---|---|---|---|
+| W = 2 um | 2.974 | 10.19 x (2.974/3.879)^-0.68 = 12.21 | 12.17 |
+| W = 4 um (design) | 3.879 | - | 10.19 |
+| W = 8 um | 4.831 | 10.19 x (4.831/3.879)^-0.68 = 8.77 | 8.77 |
+
+Without the driver's body effect (gm/Id alone, k = 0.86) the prediction would be 12.8 and
+8.4 uA, and the weak-inversion form (I_q I_D = constant, k = 1) 13.3 and 8.2 uA: the driver
+sits one gate-source voltage above the rail, and its threshold moves with GN and GP. The
+branch current itself grows less than the fingers (x0.77 and x1.25 for x0.5 and x2), because
+the summing mirrors' gate voltages rise with I_L in the same loop. At W = 2 um the NMOS half's
+share fell to 26.7% at INP 0.25 V, under the 30% row: the design's W = 4 um keeps 39%.
+
+No zero-current state: every start-up case ends with the bias at its final value (startup
+bench, ibias_final_ua_*, whole sign-off run of commit 81c6264):
+
+| corner | a1 | a2 | b | c | d | t_start_us |
+|---|---|---|---|---|---|---|
+| tt | 0.965 | 0.965 | 0.965 | 0.965 | 0.965 | 2.46 |
+| ss_cold | 0.699 | 0.699 | 0.699 | 0.699 | 0.699 | 2.08 |
+| ss_hot | 1.125 | 1.125 | 1.125 | 1.125 | 1.125 | 3.32 |
+| ff_cold | 0.769 | 0.769 | 0.769 | 0.769 | 0.769 | 1.56 |
+| ff_hot | 1.244 | 1.244 | 1.244 | 1.244 | 1.244 | 1.93 |
+
+## Cascodes off for under 0.1 us at each input edge (design review R4)
+- Seen: blk_slew at the five corners (`signoff sim ... blk_slew --corner C`, commit 81c6264
+  with the off-time figure added, 2026-12-25): at each 20 ns input edge one summing-branch
+  cascode falls to nearly zero (icas_edge_min_ua from 5 fA at ff_cold to 0.6 nA at ss_hot;
+  the first circuit had 8 nA at tt), and the least current over the 10 us after each edge is
+  set by the same dip. The cascodes stay under 0.1 uA for at most 0.089 us after an edge
+  (icas_off_us: 0.068 us tt, 0.089 ss_cold, 0.064 ss_hot, 0.084 ff_cold, 0.052 ff_hot); the
+  longest is an NMOS cascode's (XMNCL on the rising edge, XMNCR on the falling one), and at
+  the cold corners the PMOS cascodes dip too, for at most 0.016 us.
+- Cause: read from the tt waveforms of the same deck: the pairs steer within the edge, and the
+  summing mirrors' gate node FLB has to move (45 mV within 30 ns on the rising edge) before the
+  floating source and the bottom mirror carry the new split; for that time the cascode on the
+  side that lost its pair current carries almost nothing. From 0.15 us after the edge on, every
+  cascode carries at least 2.9 uA while OUT slews (tt).
+- Tried: the floating source at 8 um fingers (I_L 4.83 uA, the W/L run above): the least
+  current rose only to 48 nA at tt, and Iq to 30.3 uA, over the stretch; not kept.
+- Fix: none. The recovery that R4 warns of (0.5 us at ss_cold) is under 0.1 us here, and
+  settling meets its row with room at every corner (at most 2.15 us, ss_cold). The branch
+  current meets the plan's 1.25 times the largest tail at every corner (table above).
+
+## Replica legs of half a unit ran 17% low
+- Seen: the new replica stacks in ed_bias at 0.5 uA, first drawn with half-width unit
+  devices as their sources and sinks, carried 17% less than half a unit at ss_cold. First-cut
+  development runs of blk_bias, logs not kept.
+- Cause: the narrow-width effect of the kit's models: the half-width device has a higher
+  threshold than the W = 4 unit, so it carries less than half the unit's current.
+- Fix: each half unit is two unit devices in series (XMPCS1/2, XMNCS1/2, XMVN1/2, XMVP1/2,
+  XMVAN1/2, XMVAP1/2): the unit's width, half its current.
+- Shows it: blk_bias prints each line and its sink's saturation margin; row replica_headroom.
+
+## The output idle current moved with the input level at L = 0.5
+- Seen: with the output and driver fingers at L = 0.5 um, the idle current fell by about 35%
+  from OUT = 1.5 V to 0.25 V. First-cut development runs, logs not kept.
+- Cause: drain-induced barrier lowering: MN's and MP's thresholds follow their Vds (OUT), and
+  the replica fingers that set the loop sit at another Vds, so the translinear loop does not
+  cancel it.
+- Fix: every finger of the class-AB loops at L = 1 um (MP, MN, MDN, MDP, their replicas).
+- Shows it: rows output_idle_in025 and output_idle_in275 (table above).
+
+## Summing mirrors short of headroom at ss_cold
+- Seen: the top summing mirror's output units had Vsd 0.17 V at ss_cold with the first-cut
+  cascode-gate diodes (pc W=1 L=8, nc W=0.7 L=10 at 0.5 uA). Development operating points of
+  the follower, logs not kept.
+- Cause: the new mirrors of long-L units need Vds,sat near 0.25 V; the diodes' densities had
+  been carried over from the first circuit's 1 uA legs.
+- Fix: pc diode W=0.7 L=10 and nc diode W=0.6 L=12, which put SPL/SPR and SNL/SNR over the
+  mirrors' knees at ss_cold.
+- Shows it: rows tracking_corners and function_tt at every corner; blk_input prints the
+  node voltages at 1.5 V (v_spl_cm150, v_snl_cm150 and the others).
+
+## The vfp replica stack did not fit at ss_cold (design review R20)
+- Seen: with its well at VDD the floating PMOS replica's stack needed 3.02 V at ss -40 C
+  (body effect) and the PMOS half carried 15% of the branch (design review R20).
+- Fix: the floating PMOS halves in an n-well on FLT, their replica (XMRFP) in one on its own
+  diode node xvp, with the wells' junctions in the schematic (Cwell_flt, Cwell_xvp).
+- Shows it: row replica_headroom (each sink at least 0.1 V over its knee) and blk_bias's
+  vfp/vap/vfn/van_rail_v: whole sign-off run of commit 81c6264, least margin 0.306 V (vap's sink,
+  ss_cold); at ss_cold vfp sits 0.589 V and vap 0.401 V above VSS, vfn 0.916 V and van 0.947 V
+  below VDD.
+
+## The start-up pull overshot the bias on every EN rise
+- Seen: with the start-up device XMST at W=1 L=1, pb was pulled to 0.8 V at each EN rise, the
+  bias current rose to 6.7 times its final value and OUT overshot its level by 17 mV (tt,
+  startup case d). Development runs of the startup bench (`signoff sim ... startup`), logs
+  not kept.
+- Fix: XMST at W=0.42 L=20: the surge fell to 1.75 uA and the overshoot to 5 mV (tt).
+
+## The full-scale step overshot at ff_hot
+- Seen: with 0.98 pF Miller capacitors and no zero resistor, the 2.5 V step overshot 15.7 mV
+  at ff_hot, and with it startup case d (row enable_overshoot, 10 mV). Development runs of
+  the settle and startup benches.
+- Tried: larger capacitors: 1.17 pF (24 x 24 um) gave 8.3 mV, but the supply-edge recovery
+  rose to 1.21 us (row 1 us); 1.37 pF (26 um) slowed settling at ss_cold to 4.19 us and the
+  recovery to 1.43 us. A zero resistor in series with 0.98 pF: 3, 10 and 30 kohm gave 12.6,
+  6.7 and 0.28 mV.
+- Fix: 0.66 pF (18 x 18 um) each with about 35 kohm (res_high_po W=1 L=110) in series, a
+  zero near 7 MHz; it also raises f_u for the supply-rejection stretch rows (below).
+- Note: the plan's Miller budget is 2-3 pF in all; the circuit has 1.3 pF. Settling, slew,
+  phase margin (at least 68 deg) and the supply edge meet their rows with it, and f_u at 1.5 V
+  rose to the plan's 1.6 MHz floor (1.74 MHz at ss_cold, where 0.98 pF gave 1.2 MHz).
+
+## Re-enable with the PMOS cascodes still off (design review R16)
+- Seen: with SPR and SNR parked while EN is low, startup case d (INP 2.75 V, EN low for 2 us)
+  overshot 86.7 mV at ss_cold, 267 mV at ff_cold and 15.7 mV at tt. Development runs of case
+  d alone (the startup deck's case with its waveforms written out), on the circuit of commit
+  f09c09d without XMSTC.
+- Cause: the NMOS-side lines (nc, vfn, van) are sourced from pb, which the start-up pulls down
+  first; the PMOS-side lines (pc, vfp, vap) are sunk from nb, which comes up last. For about
+  0.1 us at ss_cold the NMOS cascodes and MDN were on while pc was still at VDD: nothing held
+  GP up, it fell to 0.6 V, MP turned fully on and OUT rose 1.8 V in 50 ns, past the Miller
+  path, which runs through the PMOS cascode.
+- Tried: pc pulled to VSS by a weak device while ST is high: every corner under 7 mV in case d,
+  but case b overshot 49.8 mV at ff_hot, where pc went to 0.8 V against its 1.95 V; the same
+  pull on vfp and vap as well: 560 mV at ff_hot.
+- Fix: pc joined to pb by a minimum switch while ST is high (XMSTC): pc comes down with pb
+  and stops near its own level.
+- Also: the beta multiplier's node rbs dipped 0.35 V under VSS at EN's fall; it is parked at
+  VSS with the other lines (XMKRB). Row enable_rail_excursion (300 mV) holds the lines' worst
+  excursion past a rail in cases b, c and d: 145.8 mV (ss_cold) to 206.6 mV (ff_hot), mostly
+  vfn, which the EN edge couples below VSS.
+- Shows it: rows enable_overshoot and enable_rail_excursion, whole sign-off run of commit
+  81c6264: 6.7 mV worst (ff_hot, case c), 0.8 to 2.9 mV at the other corners.
+
+## Supply edges (design review R15)
+- Seen: a 100 mV, 20 ns edge on VDD moved OUT by 45 mV at tt in the first circuit, and the
+  VSS edge by 53 mV (design review R15); their sum is about the edge's size.
+- Cause: each Miller capacitor returns its rail to OUT through a summing node that follows
+  that rail (SPR one gate-source voltage under pc, SNR over nc).
+- Tried: the capacitors' size with a zero resistor: 20 x 20 um with about 30 kohm gave
+  57.5 mV and 0.905 us back within 1 mV at ss_cold; 22 x 22 um (0.98 pF) with 30 kohm 60.7 mV
+  and 1.12 us (both rows missed). Development runs of the supply_edge bench.
+- Fix: equal capacitors of 18 x 18 um (about 0.66 pF) with 35 kohm: OUT moves at most
+  54.9 mV (ss_cold) and is back within 1 mV in at most 0.82 us (ss_hot) over the five corners
+  (whole sign-off run of commit 81c6264). At tt and INP 1.5 V the VDD edge kicks OUT 41.4 mV
+  and the VSS edge 45.8 mV: balanced, and their sum still about the edge's size. A kick well
+  under the edge's size would need the Miller capacitors returned to a node that follows
+  neither rail; that was not tried.
+
+## Stretch rows: quiescent current and supply rejection at 100 kHz
+- Quiescent current (30 uA stretch, tt). Attempt 1: the class-AB driver at 16 and 8 fingers
+  (the idle current from 11.1 to 10.3 uA at tt, the replica stacks at 0.5 uA): 29.8 uA at tt
+  (`signoff sim ... iq --corner tt`, commit 5ac8d91): met. Per block, whole sign-off run of
+  commit 81c6264, at tt: bias 5.87, input stage 13.42, output stage 10.26, DAC 0.25, in all
+  29.80 uA, against the plan's recounted 30.0 uA (bias 5.5; input stage 14: the P tail 3, the
+  top mirror 2 x 4 and the N tail's 3; output 10; DAC 0.5; design review R21). The bias block
+  is 0.37 uA over its share and the input stage 0.58 uA under, with I_L at 3.88 uA.
+- Supply rejection at 100 kHz (30 dB stretch, every corner), set by f_u at 1.5 V (design
+  review R5). Attempt 1: 22 x 22 um (0.98 pF), no zero resistor: 29.7 dB at tt. Attempt 2:
+  20 x 20 um with about 30 kohm: 29.3 dB at ss_cold. Attempt 3: 18 x 18 um (0.66 pF) with
+  35 kohm: at least 30.98 dB (VDD, ss_hot) at every corner, whole sign-off run of commit
+  81c6264: met. Development runs of the psrr bench, except the third's figures.
+
+## Crossings of the corners
+`make crossings` runs blk_bias, blk_input, blk_output, blk_trim, settle and stability at four
+crossings the specification's ranges allow (crossings/ensign_drive.crossings.toml, outside
+CI): ff 85 C 3.0 V (ff_hot_lowv), ss -40 C 3.6 V (ss_cold_highv), ss -40 C 3.0 V with low-R
+and low-C passives (ss_cold_rclow), ff 85 C 3.6 V with high-R and high-C passives
+(ff_hot_rchigh).
+- Seen (first run, `make crossings` at commit f09c09d, 2026-12-25): input_p_pair_top missed at
+  ss_cold_rclow, 1.626 V against 1.65 V; and blk_output printed no figure at ss_cold_highv.
+- Cause: low-R passives raise the bias current (RB sets it: the nb diode carries 0.93 uA at
+  ss_cold_rclow against 0.65 uA at ss_cold), so the P tail needs more Vsd and the P pair more
+  Vsg: the pair turned off earlier. The blk_output case was the bench's: with EN low it held
+  OUT at VDD through 1 mohm while its source instance X1 was still a follower asked for 0 V,
+  so X1 sank its full current through the hold, and the hold's drop passed the 10 uV check.
+- Fix: the P pair at W = 80 L = 2 (from 40): 1.658 V at ss_cold_rclow (W = 120 gave 1.676 V),
+  and its offset contribution falls by 1/sqrt(2); the bench sets X1's input to the held level.
+- Shows it: the second run, `make crossings CROSS_JOBS=4` at commit 7a5122f (2026-12-25): all
+  24 runs passed, every row met. Each row's figure at each crossing:
+
+| row | limit | ff_hot_lowv | ss_cold_highv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|
+| input_p_pair_top | at least 1.65 V | 1.849 | 2.27 | 1.658 | 2.49 |
+| input_n_pair_bottom | at most 1.35 V | 1.039 | 1.116 | 1.137 | 0.9933 |
+| input_n_itail_gm | at least 0.2 V | 0.3473 | 0.211 | 0.2152 | 0.3327 |
+| input_p_itail_gm | at least 0.2 V | 0.3709 | 0.2363 | 0.2433 | 0.3533 |
+| floating_share | at least 30 % | 37.6 | 37.34 | 35 | 37.44 |
+| phase_margin | at least 50 deg | 66.9 | 79.05 | 67.88 | 78.25 |
+| settling | at most 5 us | 1.009 | 1.836 | 1.062 | 1.376 |
+| dac_supply | at most 0.5 uA | 0.2523 | 0.2562 | 0.2482 | 0.255 |
+| bias_zero_state | at most 1 % | 4.62e-06 | 6.102e-06 | 1.231e-06 | 3.987e-06 |
+| bias_parks_vfp | at most 50 mV | 0.0008908 | 0.0005012 | 0.0005902 | 0.0007706 |
+| bias_parks_vfn | at most 50 mV | 0.0001255 | 7.305e-05 | 8.28e-05 | 0.0001116 |
+| replica_headroom | at least 0.1 V | 0.8576 | 0.8999 | 0.2598 | 1.526 |
+| output_source_drive | at least 285 uA | 703.6 | 1165 | 907.3 | 875.7 |
+| output_sink_drive | at least 285 uA | 894.8 | 1778 | 1410 | 1114 |
