@@ -264,8 +264,9 @@ bench, ibias_final_ua_*, whole sign-off run of commit 81c6264):
 - Fix: 0.66 pF (18 x 18 um) each with about 35 kohm (res_high_po W=1 L=110) in series, a
   zero near 7 MHz; it also raises f_u for the supply-rejection stretch rows (below).
 - Note: the plan's Miller budget is 2-3 pF in all; the circuit has 1.3 pF. Settling, slew,
-  phase margin (at least 68 deg) and the supply edge meet their rows with it, and f_u at 1.5 V
-  rose to the plan's 1.6 MHz floor (1.74 MHz at ss_cold, where 0.98 pF gave 1.2 MHz).
+  phase margin (at least 67 deg) and the supply edge meet their rows with it, and f_u at 1.5 V
+  rose over the plan's 1.6 MHz floor (1.77 MHz at ss_cold and ss_hot, where 0.98 pF gave
+  1.2 MHz).
 
 ## Re-enable with the PMOS cascodes still off (design review R16)
 - Seen: with SPR and SNR parked while EN is low, startup case d (INP 2.75 V, EN low for 2 us)
@@ -285,7 +286,7 @@ bench, ibias_final_ua_*, whole sign-off run of commit 81c6264):
 - Also: the beta multiplier's node rbs dipped 0.35 V under VSS at EN's fall; it is parked at
   VSS with the other lines (XMKRB). Row enable_rail_excursion (300 mV) holds the lines' worst
   excursion past a rail in cases b, c and d: 145.8 mV (ss_cold) to 206.6 mV (ff_hot), mostly
-  vfn, which the EN edge couples below VSS.
+  at vfn.
 - Shows it: rows enable_overshoot and enable_rail_excursion, whole sign-off run of commit
   81c6264: 6.7 mV worst (ff_hot, case c), 0.8 to 2.9 mV at the other corners.
 
@@ -296,7 +297,7 @@ bench, ibias_final_ua_*, whole sign-off run of commit 81c6264):
   that rail (SPR one gate-source voltage under pc, SNR over nc).
 - Tried: the capacitors' size with a zero resistor: 20 x 20 um with about 30 kohm gave
   57.5 mV and 0.905 us back within 1 mV at ss_cold; 22 x 22 um (0.98 pF) with 30 kohm 60.7 mV
-  and 1.12 us (both rows missed). Development runs of the supply_edge bench.
+  and 1.12 us, missing both rows. Development runs of the supply_edge bench.
 - Fix: equal capacitors of 18 x 18 um (about 0.66 pF) with 35 kohm: OUT moves at most
   54.9 mV (ss_cold) and is back within 1 mV in at most 0.82 us (ss_hot) over the five corners
   (whole sign-off run of commit 81c6264). At tt and INP 1.5 V the VDD edge kicks OUT 41.4 mV
