@@ -197,8 +197,8 @@ alter vgp dc = 0
 alter vgn dc = $vdd_v
 alter rgp = 1g
 alter rgn = 1g
-* X1's input at the held level: a follower asked for 0 V against OUT held at VDD sank ~10 mA
-* through the 1 mohm hold at ss, -40 C, 3.6 V, past the 10 uV check
+* X1's input at the held level: a follower asked for 0 V against OUT held at VDD sinks its full
+* current through the 1 mohm hold, and at ss, -40 C, 3.6 V the hold's drop passed the 10 uV check
 alter vin1 dc = $vdd_v
 alter vh1 dc = $vdd_v
 op
