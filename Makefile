@@ -11,8 +11,11 @@ PYTEST  := $(VENV)/bin/python -m pytest
 all: signoff
 
 # The whole sign-off run: every bench at every corner, the offset samples, the planted fault.
-# Its verdict is its last line; only SIGNOFF PASS is signed off.
+# Its verdict is its last line; only SIGNOFF PASS is signed off. The pending list is printed
+# first, whole: the run itself names only the pending items that fail in it.
 signoff:
+	@echo "make: signoff/pending, every item not met or not built:"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 	@test -f $(TABLE) || { echo "make: the run left no $(TABLE)"; exit 1; }
 	@cat $(TABLE)
