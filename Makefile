@@ -1,21 +1,32 @@
 # ENSIGN-DRIVE: the main job (`make`) is the whole sign-off run and its table;
-# `make test` is what CI runs: the pytest cases of the trim procedure, then the same run.
+# `make test` is what CI runs: the pytest cases, then the same run.
 CONFIG  := signoff/ensign_drive.toml
+CORE_CONFIG := signoff/ed_core.toml
 TABLE   := build/signoff/ensign_drive/spec/table.md
+LAYOUT  := build/layout/ed_core.gds
+# the Python that has KLayout's module (klayout.db)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
-.PHONY: all signoff test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
+.PHONY: all signoff layout test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
         results-table clean
 
 all: signoff
 
-# The whole sign-off run: every bench at every corner, the offset samples, the planted fault.
-# Its verdict is its last line; only SIGNOFF PASS is signed off. The pending list is printed
-# first, whole: the run itself names only the pending items that fail in it.
-signoff:
+# The drawn core, from its script (the GDS is built, never committed)
+layout:
+	$(KLAYOUT_PYTHON) layout/draw_core.py $(LAYOUT)
+
+# The whole sign-off run, after the layout is built from source: first the drawn core's own
+# configuration (DRC, LVS, extraction, its row, its layout fault), then the buffer's: every
+# bench at every corner on the extracted core, the offset samples, the planted fault. Each
+# verdict is the last line of its run; only SIGNOFF PASS is signed off. The pending list is
+# printed first, whole: a run names only the pending items that fail in it.
+signoff: layout
 	@echo "make: signoff/pending, every item not met or not built:"
 	@cat signoff/pending
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@test -f $(TABLE) || { echo "make: the run left no $(TABLE)"; exit 1; }
 	@cat $(TABLE)

@@ -53,6 +53,9 @@ Vin INP 0 dc 1.5
 * the differential stimulus: DI out of SNR into SNL (bench part, zero for the liveness check)
 Istep SNR SNL dc 0
 
+* the schematic parts of ed_core, to read their devices by name (design review R17)
+.include ../circuits/ed_input.spice
+.include ../circuits/ed_output.spice
 xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
 xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output

@@ -24,6 +24,9 @@ Vin in0 0 pwl(0 0.25 35u 0.25 35.02u 2.75 55u 2.75 55.02u 0.25)
 Rin in0 INP 5k
 
 * ---- the leaf blocks (INN tied to OUT: the follower)
+* the schematic parts of ed_core, to read their devices by name (design review R17)
+.include ../circuits/ed_input.spice
+.include ../circuits/ed_output.spice
 xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
 xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output

@@ -26,9 +26,6 @@ XRP2 tp sp2 VSS sky130_fd_pr__res_high_po W=0.5 L=74
 XMPT1 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPT2 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPT3 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* the P pair's n-well to substrate (design review R19): about 95 x 12 um, kit's ps2nw junction
-* at zero bias (0.092 fF/um2, 0.58 fF/um), a linear estimate until extraction
-Cwell_tp tp VSS 229f
 
 * top summing mirror, low-voltage cascode, input in the left branch (gates at FLT)
 * 10 units W=12 L=8 a side: ~0.5 uA a unit at I_L + I_N/2 (5 uA), the density of the vfp
@@ -76,8 +73,6 @@ XMFP3 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XMFP4 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP5 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP6 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* that well's junction to the substrate: about 12 x 10 um, zero-bias estimate
-Cwell_flt FLT VSS 24f
 
 * right: class-AB driver on its own lines van, vap, carries I_L and places GP and GN
 * MDN: 16 unit fingers (W=4 L=1) at ~2 uA, a quarter of the density of its van replica's one
@@ -138,15 +133,4 @@ XMBR8 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=2
 XMBR9 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMBR10 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* estimated wire loads (dropped once the core is drawn)
-Cw_spl SPL VSS 8f
-Cw_spr SPR VSS 10f
-Cw_snl SNL VSS 8f
-Cw_snr SNR VSS 10f
-Cw_flt FLT VSS 8f
-Cw_flb FLB VSS 10f
-Cw_gp GP VSS 10f
-Cw_gn GN VSS 10f
-Cw_tn tn VSS 4f
-Cw_tp tp VSS 4f
 .ends ed_input

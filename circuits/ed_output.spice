@@ -65,8 +65,4 @@ XMNOFF GN ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=
 XMKSPR SPR ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKSNR SNR ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads (dropped once the core is drawn)
-Cw_out OUT VSS 20f
-Cw_gp GP VSS 10f
-Cw_gn GN VSS 10f
 .ends ed_output

@@ -270,13 +270,14 @@ def test_environment_garbled_fails(monkeypatch, tmp_path):
 
 def test_upper_levels_drop_the_cells_given(tmp_path):
     (tmp_path / "circuits").mkdir()
-    (tmp_path / "circuits" / "ed_core.spice").write_text(".subckt ed_core a\nR1 a 0 1\n.ends ed_core\n")
-    (tmp_path / "circuits" / "ensign_drive.spice").write_text(".subckt ensign_drive a\nxc a ed_core\n.ends\n")
+    top = tmp_path / "circuits" / "ensign_drive.spice"
+    top.write_text(".subckt ed_core a\nR1 a 0 1\n.ends ed_core\n.subckt ensign_drive a\nxc a ed_core\n.ends\n")
     text = offset_bench.upper_levels(tmp_path, {"ed_core"})
     assert text == ".subckt ensign_drive a\nxc a ed_core\n.ends\n"
+    assert offset_bench.upper_levels(tmp_path, set()).startswith(".subckt ed_core a\nR1 a 0 1\n.ends ed_core\n")
     assert offset_bench.subcircuits(".SUBCKT Ed_Bias a b\n.ends\n .subckt ed_trim c\n") == {"ed_bias", "ed_trim"}
-    (tmp_path / "circuits" / "ed_core.spice").unlink()
-    with pytest.raises(BenchError, match="ed_core.spice does not exist"):
+    top.unlink()
+    with pytest.raises(BenchError, match="ensign_drive.spice does not exist"):
         offset_bench.upper_levels(tmp_path, set())
 
 

@@ -43,8 +43,8 @@ import time
 from trim import procedure
 from trim.spice import Session, SpiceError, parse_temperature, parse_value
 
-# The levels above the leaf cells; a cell that the sign-off netlist defines is taken from there.
-UPPER_LEVELS = ("circuits/ed_core.spice", "circuits/ensign_drive.spice")
+# The level above the leaf cells; a cell that the sign-off netlist defines is taken from there.
+UPPER_LEVELS = ("circuits/ensign_drive.spice",)
 TRIM_INPUT_V = 1.5
 TRIM_TEMP_C = 27
 POWER_UP_CODE = 32     # the specification's default code
