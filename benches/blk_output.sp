@@ -38,6 +38,11 @@
 * pairs' gates on INN (not part of this block).
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
+* a 1e13 ohm shunt from every node to ground: with EN low every device of the parked core is
+* off, and the operating point of the extracted core did not converge without it (gmin and
+* source stepping failed at tt); 0.33 pA a node at 3.3 V: the EN-low leakage printed with OUT
+* high (18 pA at tt) carries one such shunt, with OUT low (0.08 pA) none, as OUT is then at 0 V
+.option rshunt=1e13
 
 * ---- supply: ideal, DC for the operating points, a 10 us ramp for the power-up transient ---
 VDDs VDD 0 dc {vdd} pwl(0 0 10u {vdd})

@@ -36,6 +36,11 @@ XMST pb ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1
 * ff_cold (startup case d); tied to pb, pc comes down with it and stops near its own level
 * (a pull to VSS overshot it, and OUT 50 mV at ff_hot, case b). Minimum switch, off once ST falls
 XMSTC pc ST pb VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vfp joined to pb while ST is high, for the same reason: on the extracted core, with vfp's
+* sink still waiting for nb, the floating source ran on its NMOS half alone; the P pair's
+* current held SNL at 2.2 V, the left branch and both summing mirrors stayed off, GP fell to
+* 2.0 V and OUT overshot 70 mV (ff_hot, startup case b). Minimum switch, off once ST falls
+XMSTF vfp ST pb VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * half units: two unit devices in series carry half a unit's current (0.5 uA) with the unit's
 * own width; a half-width device gave 17% less at ss_cold (narrow-width effect)

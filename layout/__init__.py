@@ -1,0 +1,1 @@
+# ENSIGN-DRIVE layout scripts
