@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
-.PHONY: all signoff layout test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
+.PHONY: all signoff layout layout-picture test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
         results-table clean
 
 all: signoff
@@ -17,6 +17,10 @@ all: signoff
 # The drawn core, from its script (the GDS is built, never committed)
 layout:
 	$(KLAYOUT_PYTHON) layout/draw_core.py $(LAYOUT)
+
+# The layout's picture in the documents (doc/ed_core_layout.png), drawn from the GDS just built
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT) doc/ed_core_layout.png
 
 # The whole sign-off run, after the layout is built from source: first the drawn core's own
 # configuration (DRC, LVS, extraction, its row, its layout fault), then the buffer's: every
