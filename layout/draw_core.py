@@ -1,5 +1,6 @@
 # ENSIGN-DRIVE drawn core (ed_core)
 import math
+import pathlib
 import sys
 
 import klayout.db as db
@@ -599,6 +600,7 @@ def main(path):
     bar = caps[0]["m3"][3] + 3.0
     wire(top, "met3", column["OUT"], bar, (caps[1]["m3"][0] + caps[1]["m3"][2]) / 2, bar, 1.0)
 
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
     box = top.dbbox()
     print(f"draw_core: wrote {path}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
