@@ -20,7 +20,8 @@ MARK_PCT = 10.0
 
 
 def worst(text):
-    """{first cell: (worst, where)} of the tool's table.md (its '|' inside cells escaped)."""
+    """{first cell: (worst, where)} of the tool's table.md (its '|' inside cells escaped); a row
+    the run did not measure has an empty worst cell, kept as None."""
     found = {}
     for line in text.splitlines():
         if not line.startswith("| ") or line.startswith("| Row ") or line.startswith("|---"):
@@ -28,6 +29,9 @@ def worst(text):
         cells = [c.strip().replace("\x00", "|") for c in line.replace("\\|", "\x00").strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"table.md: a row of {len(cells)} cells, not 8: {line[:60]!r}")
+        if cells[2] == "":
+            found[cells[0]] = (None, cells[7])
+            continue
         try:
             found[cells[0]] = (float(cells[2]), cells[4])
         except ValueError:
@@ -50,9 +54,12 @@ def table(rows, runs):
         found = []
         for figures, judged in runs:
             key = about if about in judged else name
-            if key not in judged or name not in figures:
+            if key not in judged or (name not in figures and judged[key][0] is not None):
                 raise TableError(f"row {name} is missing from a run")
-            found.append((figures[name], judged[key]))
+            found.append((figures.get(name, {}), judged[key]))
+        if any(worst_ is None for _, (worst_, _) in found):
+            lines.append(f"| {name} | | - | - | {found[0][1][1]} | {found[1][1][1]} | - |")
+            continue
         unit = next(iter(found[0][0].values()))[1]
         (before, where_a), (after, where_b) = found[0][1], found[1][1]
         pct = change_pct(before, after)

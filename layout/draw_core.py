@@ -290,7 +290,7 @@ def pair(kind, w, l, units):
     """An input pair's strips: units of two fingers (source, drain, source), adjacent units of one
     device sharing a source; a dummy finger at each end of the row, shorted to its source."""
     strips, run = [], []
-    for k, (source, drain, gate) in enumerate(units):
+    for source, drain, gate in units:
         if run and run[-1][0] != source:
             strips.append(run)
             run = []

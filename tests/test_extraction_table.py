@@ -44,6 +44,7 @@ def test_missing_row_or_garbled_worst_fails():
         extraction_table.table(ROWS, [run("results"), (figures, judged)])
     with pytest.raises(TableError, match="is not a number"):
         extraction_table.worst("| a | at most 1 | lots | us | tt | 1 | 2 | met |\n")
+    assert extraction_table.worst("| a | at most 1 |  | us |  |  |  | not measured |\n") == {"a": (None, "not measured")}
     with pytest.raises(TableError, match="no rows"):
         extraction_table.worst("nothing\n")
     assert extraction_table.main(str(HERE / "no_such_folder"), str(HERE), "a", "b") == 1

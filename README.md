@@ -23,9 +23,19 @@ below): -0.19 to +0.26 mV at 1.5 V and 27 C; -3.71 to +3.63 mV across INP 0.25 t
 0.25 V, -2.96 to +3.62 mV at 2.75 V, -1.78 to +1.46 mV over temperature.
 
 Every block is SPICE written by hand, one block a file, with the reason for each size beside
-the device (the trim DAC's 288 unit lines are typed out by the script beside it), judged on the
-schematic with estimated wire loads. The core is not drawn yet, and the model and datasheet
-are not built (see "Open items").
+the device (the trim DAC's 288 unit lines are typed out by the script beside it). The core,
+ed_core (the input stage, the floating class-AB driver and the output stage), is drawn by one
+short script, layout/draw_core.py, and every bench that holds ed_core simulates its
+extraction with capacitances; the bias block and the trim DAC are simulated as schematics.
+The model and the datasheet are not built yet (see "Open items").
+
+![ed_core layout](doc/ed_core_layout.png)
+
+The drawn core, 228.4 x 188.0 um: guard-ringed regions in seven bands (the summing mirrors at
+the bottom and in the middle, the pairs, the interleaved degeneration and zero resistors, the
+driver and output devices at the top and the bottom), the two Miller capacitors side by side
+at the right. Picture drawn by layout/plot_layout.py (`make layout-picture`) from the GDS
+that layout/draw_core.py builds; the design notes, "The drawn core", describe it.
 
 ## Block diagram
 
@@ -47,7 +57,7 @@ are not built (see "Open items").
 | block | file | what it is |
 |---|---|---|
 | ensign_drive | circuits/ensign_drive.spice | top level: ed_bias, ed_core, ed_trim; pins VDD VSS EN T5..T0 INP INN OUT; ties the output stage's VDDO and VSSO to VDD and VSS |
-| ed_core | circuits/ed_core.spice | ed_input + ed_output (the part to be drawn) |
+| ed_core | circuits/ed_core.spice | ed_input + ed_output, drawn by layout/draw_core.py (guard rings, common-centroid pairs and mirrors with dummies, interleaved degeneration, MIMs side by side) |
 | ed_input | circuits/ed_input.spice | degenerated N and P pairs, folded cascode into two low-voltage cascoded summing mirrors, floating current source (vfn, vfp) and class-AB driver (van, vap) |
 | ed_output | circuits/ed_output.spice | MP (24 unit fingers), MN (10), Miller capacitors to the summing nodes (2 x 0.66 pF MIM, each through a 35 kohm zero resistor), disable pulls and parks of SPR and SNR |
 | ed_bias | circuits/ed_bias.spice | constant-gm beta multiplier on res_high_po with static start-up, cascode legs, replica stacks for vfn, vfp, van and vap, enable inverters, parking switches |
@@ -126,15 +136,18 @@ offset -0.210 to +0.255 mV over 200 samples, none clamped; the command of
 
 ## Commands
 
-    make          # the main job: the whole sign-off run (every bench, every corner, the
-                  # 30 mismatch samples, the planted fault) and its table
-    make test     # what CI runs (.ci/run): the pytest cases, then the same sign-off run
+    make          # the main job: the layout from its script, then the whole sign-off
+                  # runs of the drawn core and of the buffer (every bench, every corner,
+                  # the 30 mismatch samples, the planted faults) and the buffer's table
+    make test     # what CI runs (.ci/run): the pytest cases, then the same runs
 
-Other targets: `make accuracy` (settling with reltol and the time step halved, design review
+Other targets: `make layout` (build/layout/ed_core.gds from layout/draw_core.py),
+`make layout-picture` (doc/ed_core_layout.png), `make accuracy` (settling with reltol and the time step halved, design review
 R12), `make psrr-mismatch` (supply rejection over 30 mismatch samples at ss_cold, R3),
 `make offset-200` (the offset bench over 200 samples, R13), `make crossings` (the block
 benches, settle and stability at four corner crossings outside CI). While designing, one
-bench at one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`.
+bench at one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`; while drawing,
+`signoff extract signoff/ed_core.toml ed_core` (LVS and the extracted netlist in seconds).
 
 ## Tools it needs
 
@@ -145,15 +158,21 @@ bench at one corner: `signoff sim signoff/ensign_drive.toml BENCH --corner tt`.
 - ngspice 45, the SKY130 kit under $PDK_ROOT (sky130A), Python 3.11 (the trim procedure uses
   the standard library only; pytest for the tests), GNU make, patch and coreutils. `.ci/run`
   installs the Debian packages and puts pytest in a virtual environment under build/.
+- KLayout's Python module (klayout.db) for the layout script, in the Python that
+  $PYTHON_EXE names (the Makefile's KLAYOUT_PYTHON); signoff runs KLayout's DRC deck, Magic
+  and netgen of the kit for DRC, LVS and extraction.
 
 ## Layout of the repository
 
-- circuits/: one block a file. benches/: plain ngspice decks, one per row group, and the
-  block benches (blk_*). trim/: the two-code trim procedure and the offset command bench.
+- circuits/: one block a file. layout/: the script that draws ed_core, its picture's script
+  and the extracted net-capacitance sum. benches/: plain ngspice decks, one per row group, and
+  the block benches (blk_*). trim/: the two-code trim procedure and the offset command bench.
   tests/: pytest cases (inputs in tests/cases/) and the planted fault (tests/faults/).
-  signoff/: the configuration, the locked limits (copies, never edited) and the pending list.
+  signoff/: the two configurations (ensign_drive.toml, the buffer; ed_core.toml, the drawn
+  core), the locked limits (copies, never edited) and the pending list.
   crossings/: the configuration of the corner crossings (`make crossings`, outside CI).
-  doc/: the design review table (design_review.rst) and the design notes.
+  doc/: the design review table (design_review.rst), the design notes, the layout picture and
+  the scripts of the README's and the design notes' tables.
 
 ## Open items
 

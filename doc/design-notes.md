@@ -2,11 +2,12 @@
 
 Each design failure met while building the circuit: what was seen, the cause, the fix, and
 the run that shows it. Runs named `signoff sim ... BENCH --corner C` were made with
-`signoff sim signoff/ensign_drive.toml BENCH --corner C` on the schematic (kit models,
-estimated wire loads) at the commit named; "first-cut development runs" were plain ngspice
-runs of earlier drafts whose logs were not kept. The first sections are the first circuit's;
-the sections from "The floating source set nothing" on are the second circuit's, the
-technique as the architecture plans it.
+`signoff sim signoff/ensign_drive.toml BENCH --corner C` at the commit named: on the schematic
+(kit models, estimated wire loads) up to commit 81c6264, and from "The drawn core" on with
+ed_core drawn and extracted; "first-cut development runs" were plain ngspice runs of earlier
+drafts whose logs were not kept. The first sections are the first circuit's; the sections
+from "The floating source set nothing" on are the second circuit's, the technique as the
+architecture plans it; the sections from "The drawn core" on are the drawn core's.
 
 ## Start-up device longer than the kit allows
 - Seen: the first start-up pull-up, one PMOS of L = 40 um, was refused by the models (no
@@ -353,3 +354,93 @@ and low-C passives (ss_cold_rclow), ff 85 C 3.6 V with high-R and high-C passive
 | replica_headroom | at least 0.1 V | 0.8576 | 0.8999 | 0.2598 | 1.526 |
 | output_source_drive | at least 285 uA | 703.6 | 1165 | 907.3 | 875.7 |
 | output_sink_drive | at least 285 uA | 894.8 | 1778 | 1410 | 1114 |
+
+## The drawn core
+layout/draw_core.py draws ed_core (ed_input and ed_output) with klayout.db; `make layout`
+writes build/layout/ed_core.gds, which is never committed. The kit's KLayout PCells need a
+package that is not installed, so the script draws its own thick-oxide MOS strips, tap rings,
+res_high_po segments and MIM capacitors from the kit's layer map and rules. The devices sit
+in regions, each in a guard ring of its own (p+ on the substrate, or n+ in the region's
+n-well), and the regions sit side by side in seven bands, from the bottom:
+
+| band | regions (ring net) | what is in them |
+|---|---|---|
+| 0 | mirror_n (VSS) | bottom summing mirror, MBL and MBR as 10 + 10 unit pairs A B B A A B B A A B, a dummy at each end |
+| 1 | fold_n (VSS), out_n (VSSO) | N tail (3 units, dummies), NMOS cascodes (dummies), floating NMOS half (6 fingers), driver NMOS (16) / MN (10, dummies), MNOFF, MKSNR |
+| 2 | pair_n (VSS) | N pair, two-finger units A B B A, a dummy at each end |
+| 3 | degeneration (VSS), zero (VSSO) | RN1, RN2, RP1, RP2 as 4 x 18.5 um segments each, interleaved a b b a a b b a and c d d c c d d c / RZP, RZN as 5 x 22 um |
+| 4 | pair_p (tp), float_p (FLT) | P pair, units A B B A A B B A in an n-well on tp / floating PMOS half (6 fingers) in an n-well on FLT (design review R20) |
+| 5 | mirror_p (VDD) | top summing mirror, as the bottom one |
+| 6 | fold_p (VDD), out_p (VDDO) | P tail, PMOS cascodes, driver PMOS (8) / MP (24, dummies), MPOFF, MKSPR |
+
+The two Miller capacitors (18 x 18 um) stand side by side right of bands 4 and 5. Every
+device finger is a unit of its schematic device (parallel fingers merge in LVS; ratios are in
+finger counts). The output stage's NMOS and the zero resistors sit on a substrate of their
+own, VSSO, marked with 81/53 over their rings, so that extraction keeps VSSO apart from VSS.
+Routing is regular: each band has a channel of met2 tracks above its devices (drains,
+sources, resistor tops, the ring) and one below (gates, resistor bottoms), one track a net;
+met1 stubs rise or fall from each terminal to its track; each net that leaves its band has
+one met3 column, and each port's column runs to the top edge, where it is labelled. The core
+is 228.4 x 188.0 um, 42,948 um2 against the 0.05 mm2 budget.
+
+Its own configuration, signoff/ed_core.toml (kind analog, the locked limits of the drawn
+core), runs the kit's KLayout deck and Magic's rules, LVS (Magic's extraction matched by
+netgen), the extraction with capacitances, the row core_settling at tt, ss_cold and ff_hot
+(the settle bench around the extracted core, with ed_bias and ed_trim as schematics), and
+the layout fault (tests/faults/pair_finger_on_other_input.patch), which LVS catches.
+
+doc/ed_core_layout.png is the layout, drawn by layout/plot_layout.py (`make layout-picture`)
+from the GDS that layout/draw_core.py builds.
+
+## Drawing faults found by DRC and LVS
+- LVS counted dummies whose gate sat on a rail and whose sides on a signal (the cascodes',
+  the tail's and the pairs' end dummies) as devices the schematic lacks. Fix: every dummy has
+  its gate on the net of both its sides, so that it is shorted whole and dropped.
+- LVS found the degeneration resistors' far ends open: the script joined two resistor ends
+  that lie side by side with a met1 jumper and gave that net no track, and the last segments
+  of RN1 and RN2 (both on tn) and of RP1 and RP2 (tp) lie side by side. Fix: jumpers only for
+  a resistor's own joints, named RESISTOR_K.
+- LVS found SPRZ and SNRZ shorted to OUT: the zero resistors' columns ran up through the
+  capacitors' bottom plates. Fix: the capacitors stand above the zero resistors' band.
+- Magic's LU.2 (N diffusion within 15 um of a P tap) failed in a band that held the 26 um
+  tall zero resistors beside 4 um MOS strips. Fix: the resistors in a band of their own.
+- KLayout's m2.2: a 2 x 2 via2 array is wider than a 0.6 um rail track. Fix: arrays sized to
+  their track.
+
+## The parked core's operating point did not converge (blk_output)
+- Seen: on the extracted core, the blk_output bench's EN-low operating points failed (gmin
+  and source stepping failed at tt) and the bench printed no figure. `signoff sim ...
+  blk_output --corner tt` on commit 6ff62f5.
+- Cause: with EN low every device of the parked core is off, so its nodes are held only by
+  off devices and gmin (1e-15); the schematic had converged, the extracted netlist with its
+  extra nodes did not.
+- Fix: the bench shunts every node to ground with 1e13 ohm (`.option rshunt`), 0.33 pA a node
+  at 3.3 V. Its drive figures at tt then read 877.1 and 1224 uA, as on the schematic (commit
+  81c6264, to the four digits the README prints).
+
+## OUT overshot 70 mV at enable on the extracted core (startup case b)
+- Seen: on the extracted core, startup case b (VDD up with EN low, EN rises with INP at
+  1.5 V and OUT at 0 V) overshot 69.8 mV at ff_hot against the 10 mV row, and 7.0 mV at tt.
+  `signoff sim ... startup` at ff_hot and tt on commit 6ff62f5. The schematic without its
+  estimated wire loads overshot 24.7 mV at ff_hot (`--schematic`); with them (commit
+  81c6264) the worst case was 6.7 mV. The margin was thin, and extraction took it.
+- Cause: at EN's rise the P pair's tail comes up with pb, the first line, and with INN (OUT)
+  at 0 V it pushes its whole current into SNL before the bottom mirror sinks anything. SNL
+  rose to 2.2 V and cut the NMOS cascode MNCL off, so the left branch, which sets both summing
+  mirrors' gates, stayed off: FLT stayed high (the top mirror off) and FLB rose. The N pair
+  then pulled SPR and GP down with nothing from the top mirror against it, while vfp and vap,
+  sunk from nb, the last line up, still held MFP and MDP off: GP fell to 1.98 V, MP turned
+  fully on and OUT rose 1.5 V in about 0.1 us, past its level. Waveforms of case b alone
+  (the startup deck's case with its nodes written out) at ff_hot.
+- Tried (startup at ff_hot, case b; extracted core unless named):
+  1. vap joined to pb while ST is high, as pc is: 148.2 mV; vap and vfp joined: 20.8 mV.
+  2. The NMOS-side lines held at VSS while ST is high: van 248.3 mV; van and vfn 349.0 mV;
+     van, vfn and nc 73.0 mV. The first stage then runs longer with the output stage off
+     and drives GP further.
+  3. The zero resistor (schematic without wire loads, 35 kohm gave 24.7 mV): 17.5 kohm
+     99.8 mV, 3.5 kohm 160.4 mV, 52 kohm 3.6 mV, 70 kohm 57.2 mV; not monotonic, so no
+     margin to be had there. Without the parks of SPR and SNR: 1224 mV.
+- Fix: vfp alone joined to pb while ST is high (XMSTF, a minimum switch beside XMSTC), so
+  the floating source runs on both halves from the start and the left branch carries current
+  before the P pair's current can stall it: 7.76 mV at ff_hot, 3.38 mV at tt, 2.71 mV at
+  ss_hot, 1.09 mV at ss_cold and 0.82 mV at ff_cold (startup at each corner, extracted core).
