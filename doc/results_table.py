@@ -6,7 +6,8 @@ RUN_FOLDER is what `signoff run signoff/ensign_drive.toml` leaves in
 build/signoff/ensign_drive/spec: values.csv (one figure per row and corner or sample) and
 table.md (the tool's own verdict on each row). This script judges nothing: each row's
 limit and status are copied from table.md, and the figures at each corner are laid out
-from values.csv. A row in one file and not the other, a garbled number or a missing file
+from values.csv. Its last column says which netlist of ed_core the row's bench simulates,
+read from the configuration and the bench's deck. A row in one file and not the other, a garbled number or a missing file
 is an error.
 """
 
@@ -34,6 +35,41 @@ def rows_of_config(root):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             rows.append((spec["name"], spec.get("about", spec["name"])))
     return rows
+
+
+def core_netlist(root, bench, drawn):
+    """Which netlist of ed_core a bench simulates: 'extracted core' where it instantiates ed_core
+    (or the top level) and the core is drawn, 'schematic parts' where it instantiates ed_input or
+    ed_output itself (block benches that read their devices by name), else 'no core'."""
+    if "command" in bench:
+        cells = bench.get("cell", [])
+        names = {cells} if isinstance(cells, str) else set(cells)
+    else:
+        path = pathlib.Path(root) / bench["deck"]
+        if not path.is_file():
+            raise TableError(f"bench {bench['name']}: {path} does not exist")
+        names = {line.split()[-1].lower() for line in path.read_text().splitlines()
+                 if line[:1] in "xX" and len(line.split()) > 1}
+    if names & {"ed_input", "ed_output"}:
+        return "schematic parts"
+    if names & {"ed_core", "ensign_drive"}:
+        return "extracted core" if drawn else "schematic"
+    return "no core"
+
+
+def netlists_of_rows(root):
+    """{row: the netlist of ed_core that its bench simulates}; 'no bench' where none exists yet."""
+    benches, specs, drawn = {}, [], False
+    for name in CONFIGS:
+        path = pathlib.Path(root) / name
+        if not path.is_file():
+            raise TableError(f"{path} does not exist")
+        data = tomllib.loads(path.read_text())
+        benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+        specs += data.get("spec", [])
+        drawn |= any(cell.get("name") == "ed_core" and cell.get("layout") for cell in data.get("cell", []))
+    return {spec["name"]: core_netlist(root, benches[spec["figure"].split(".")[0]], drawn)
+            if spec["figure"].split(".")[0] in benches else "no bench" for spec in specs}
 
 
 def values(text):
@@ -86,10 +122,11 @@ def cell(figures_at, corner):
     return f"{value:.4g} ({label})" if label else f"{value:.4g}"
 
 
-def table(rows, figures, judged):
-    """The Markdown table: row, limit, unit, one column a corner, status."""
-    head = "| row | limit | unit | " + " | ".join(CORNERS) + " | status |"
-    lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
+def table(rows, figures, judged, netlists=None):
+    """The Markdown table: row, limit, unit, one column a corner, status, and where netlists is
+    given, the netlist of ed_core that the row's bench simulates."""
+    head = "| row | limit | unit | " + " | ".join(CORNERS) + " | status |" + (" ed_core |" if netlists else "")
+    lines = [head, "|" + "---|" * (len(CORNERS) + 4 + bool(netlists))]
     for name, about in rows:
         key = about if about in judged else name
         if key not in judged:
@@ -98,7 +135,7 @@ def table(rows, figures, judged):
         at = figures.get(name, {})
         unit = next(iter(at.values()))[1] if at else ""
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cell(at, corner) for corner in CORNERS)
-                     + f" | {status} |")
+                     + f" | {status} |" + (f" {netlists[name]} |" if netlists else ""))
     if extra := set(figures) - {name for name, _ in rows}:
         raise TableError(f"values.csv has rows the configuration does not: {sorted(extra)}")
     return "\n".join(lines)
@@ -110,7 +147,7 @@ def main(folder, commit, date):
         rows = rows_of_config(".")
         figures = values((folder / "values.csv").read_text())
         judged = verdicts((folder / "table.md").read_text())
-        text = table(rows, figures, judged)
+        text = table(rows, figures, judged, netlists_of_rows("."))
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

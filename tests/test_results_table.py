@@ -69,3 +69,31 @@ def test_value_of_a_row_the_configuration_lacks_fails():
 def test_table_of_the_wrong_shape_fails():
     with pytest.raises(results_table.TableError):
         results_table.verdicts("| a | b |\n")
+
+
+def test_each_rows_core_netlist_read_from_its_bench(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "signoff" / "ensign_drive.limits.toml").write_text(
+        '[[spec]]\nname = "settling"\nfigure = "settle.t_us"\n[[spec]]\nname = "model_settling"\nfigure = "model.err"\n')
+    (tmp_path / "signoff" / "ensign_drive.toml").write_text(
+        '[[cell]]\nname = "ed_core"\nlayout = "build/layout/ed_core.gds"\n'
+        '[[bench]]\nname = "settle"\ndeck = "benches/settle.sp"\n'
+        '[[bench]]\nname = "blk_input"\ndeck = "benches/blk_input.sp"\n'
+        '[[bench]]\nname = "blk_trim"\ndeck = "benches/blk_trim.sp"\n'
+        '[[bench]]\nname = "offset"\ncommand = "python3 -m trim.offset_bench"\ncell = ["ed_bias", "ed_core"]\n'
+        '[[spec]]\nname = "gm"\nfigure = "blk_input.gm"\n[[spec]]\nname = "dac"\nfigure = "blk_trim.i"\n'
+        '[[spec]]\nname = "offset_trimmed"\nfigure = "offset.vos"\n')
+    (tmp_path / "benches" / "settle.sp").write_text("* settle\nX1 VDD VSS EN INP OUT ensign_drive\n")
+    (tmp_path / "benches" / "blk_input.sp").write_text("* blk\nxbias a b ed_bias\nxin a b c ed_input\n")
+    (tmp_path / "benches" / "blk_trim.sp").write_text("* trim\nxtrim a b ed_trim\n")
+    found = results_table.netlists_of_rows(tmp_path)
+    assert found == {"settling": "extracted core", "model_settling": "no bench", "gm": "schematic parts",
+                     "dac": "no core", "offset_trimmed": "extracted core"}
+    # without the layout key the core is the schematic's
+    top = tmp_path / "signoff" / "ensign_drive.toml"
+    top.write_text(top.read_text().replace('layout = "build/layout/ed_core.gds"\n', ""))
+    assert results_table.netlists_of_rows(tmp_path)["settling"] == "schematic"
+    (tmp_path / "benches" / "settle.sp").unlink()
+    with pytest.raises(results_table.TableError, match="settle.sp does not exist"):
+        results_table.netlists_of_rows(tmp_path)
