@@ -7,10 +7,12 @@ second reading of the plan (S1), with the fix, what in this project covers each,
 status. Severity: *high*, a binding row or the buffer's function fails in an ordinary case;
 *medium*, a margin, a mode change or a figure that can't be trusted; *low*, a fault of a bench
 or a document with no effect on the circuit. Figures are from the whole sign-off run of
-commit aae57ce (CI on a clean clone; ed_core drawn and extracted with capacitances, ed_bias
-and ed_trim as schematics; the block benches blk_input, blk_slew and blk_output's block under
-test on the schematic parts) unless another run is named; each bench runs alone as
-``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
+commit 81c6264 (CI on a clean clone, schematic with estimated wire loads) unless another run
+is named. The rows on what the drawn core shows (R2, R4, R5, R13, R17, R19, R20) give the
+whole sign-off run of commit 733bc22 (CI on a clean clone; ed_core drawn and extracted with
+capacitances, ed_bias and ed_trim as schematics, the block benches blk_input, blk_slew and
+blk_output's block under test on the schematic parts), as "drawn core". Each bench runs
+alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
 "Covered" means that the named bench, row, test or make target runs and prints the figure.
 
 .. list-table::
@@ -34,7 +36,7 @@ test on the schematic parts) unless another run is named; each bench runs alone 
      - medium
      - f_u ceiling from phase margin at ff_cold; Miller capacitors to the cascode nodes
      - stability (f_u, phase and gain margin at INP 0.25, 1.5, 2.75 V) on the extracted core; row phase_margin
-     - met with the drawn core's parasitics: phase margin at least 68.5 deg (ff_hot); f_u at 1.5 V from 1.68 MHz (ss_hot) to 2.66 MHz (ff_cold), against 1.77 to 2.82 MHz on the schematic (commit 81c6264); gain margin at least 18.6 dB
+     - met with the drawn core's parasitics (drawn core): phase margin at least 68.5 deg (ff_hot); f_u at 1.5 V from 1.68 MHz (ss_hot) to 2.66 MHz (ff_cold), against 1.77 to 2.82 MHz on the schematic (commit 81c6264); gain margin at least 18.6 dB
    * - R3
      - the P pair's knee near 1.5 V at ss_cold, 3.0 V, and supply rejection with mismatch
      - high
@@ -46,13 +48,13 @@ test on the schematic parts) unless another run is named; each bench runs alone 
      - medium
      - I_L at least 1.25 times the largest tail (the plan), set by the floating source
      - blk_slew (each cascode's least current while slewing and across the input edge, on the schematic parts: it reads devices by name); blk_input (branch_ua_cm*); settle on the extracted core
-     - shown: I_L is 1.25 (ss_cold) to 1.33 (ff_hot) times the largest tail; at each input edge one NMOS cascode still falls under 0.1 uA, for at most 0.089 us (ss_cold), then every cascode carries current while slewing (blk_slew at the five corners, commit 81c6264 with its off-time figure; design notes, "Cascodes off for under 0.1 us at each input edge"). The cascodes' currents are not read on the drawn core, whose devices extraction renumbers; its settling, which the cut-off would slow, is at most 2.23 us (ss_cold) against 2.15 us on the schematic
+     - shown: I_L is 1.25 (ss_cold) to 1.33 (ff_hot) times the largest tail; at each input edge one NMOS cascode still falls under 0.1 uA, for at most 0.089 us (ss_cold), then every cascode carries current while slewing (blk_slew at the five corners, commit 81c6264 with its off-time figure; design notes, "Cascodes off for under 0.1 us at each input edge"). The cascodes' currents are not read on the drawn core, whose devices extraction renumbers; its settling, which the cut-off would slow, is at most 2.23 us (ss_cold, drawn core) against 2.15 us on the schematic
    * - R5
      - supply rejection at 100 kHz is set by the Miller capacitors and f_u
      - medium
      - equal capacitors, f_u at 1.5 V raised (0.66 pF each with a zero resistor)
      - psrr rows at every corner on the extracted core; the 30 dB stretch rows; f_u from stability
-     - met, stretch met with the drawn core's parasitics: at 100 kHz at least 30.58 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch
+     - met, stretch met with the drawn core's parasitics (drawn core): at 100 kHz at least 30.58 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch
    * - R6
      - EN low leaves the class-AB driver on
      - high
@@ -100,7 +102,7 @@ test on the schematic parts) unless another run is named; each bench runs alone 
      - medium
      - the trim covers it (no sample clamped); the P pair doubled in area (R3) lowers its share; the split by device is not made
      - offset bench (vos_untrim_mv, 30 samples) on the extracted core, whose pairs are drawn as common-centroid units with dummies; ``make offset-200``
-     - over budget: on the drawn core, sigma 3.42 mV over 30 samples and 2.89 mV over 200 (the command of ``make offset-200``, commit aae57ce; least trim range 11.77 mV, trimmed -0.210 to +0.209 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.21 mV and none is clamped
+     - over budget: on the drawn core, sigma 3.42 mV over 30 samples (drawn core) and 2.89 mV over 200 (the command of ``make offset-200``, commit aae57ce; least trim range 11.77 mV, trimmed -0.210 to +0.209 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.21 mV and none is clamped
    * - R14
      - the floating source set nothing; the output idle followed the input level (3.87 uA at ss_cold, INP 0.25 V)
      - high
@@ -116,15 +118,15 @@ test on the schematic parts) unless another run is named; each bench runs alone 
    * - R16
      - re-enable at 2.75 V overshot 60 mV; RB's node 0.35 V under VSS
      - high
-     - SPR and SNR parked; start-up pull weakened; pc joined to pb while the start-up runs; RB's node parked
+     - SPR and SNR parked; start-up pull weakened; pc joined to pb while the start-up runs; RB's node parked; on the drawn core also vfp joined to pb while the start-up runs (case b overshot 69.8 mV at ff_hot without it)
      - startup cases b, c, d; rows enable_overshoot (10 mV) and enable_rail_excursion (300 mV)
-     - met: worst overshoot 6.7 mV (ff_hot, case c); the bias lines at most 206.6 mV past a rail (vfn, ff_hot)
+     - met: worst overshoot 6.7 mV (ff_hot, case c); the bias lines at most 206.6 mV past a rail (vfn, ff_hot). Drawn core: 7.76 mV (ff_hot, case b), 149.5 mV past a rail (ff_hot); design notes, "OUT overshot 70 mV at enable on the extracted core"
    * - R17
      - settle, iq and blk_input read devices inside ed_core, which extraction renumbers
      - high
      - iq and settle measure at ports (ed_output's own supply ports VDDO and VSSO); device probes only in schematic block benches (blk_input, blk_slew, blk_output's block)
      - every bench that holds ed_core, on its extraction at the five corners
-     - done: every such bench runs on the extracted core; blk_input, blk_slew and blk_output's block under test read devices by name and stay on the schematic parts ed_input and ed_output
+     - done (drawn core): every such bench runs on the extracted core; blk_input, blk_slew and blk_output's block under test read devices by name and stay on the schematic parts ed_input and ed_output
    * - R18
      - a tiny figure (3e-4 uA) taken for a missing unit prefix
      - low
@@ -136,13 +138,13 @@ test on the schematic parts) unless another run is named; each bench runs alone 
      - medium
      - Cwell_tp (229 fF, zero-bias estimate from the well's area) in the schematic, then the drawn wells' junctions from extraction
      - settle and psrr on the extracted core
-     - done: the schematic's estimates are dropped; extraction gives tp 117.7 fF to VSS (191 fF in all) and FLT 37.9 fF to VSS (219 fF in all, mostly to VDD from the top mirror's gates)
+     - done: the schematic's estimates are dropped; extraction (``signoff extract``, commit 733bc22) gives tp 117.7 fF to VSS (191 fF in all) and FLT 37.9 fF to VSS (219 fF in all, mostly to VDD from the top mirror's gates)
    * - R20
      - the vfp replica stack needs 3.02 V at ss_cold; PMOS half at 15%
      - high
      - floating PMOS halves in an n-well on FLT, their replica on its own diode node
      - blk_bias (each line's distance from its rail, sink margins), row replica_headroom; row floating_share; the drawn core's wells (layout/draw_core.py: the floating PMOS half in an n-well of its own on FLT, the P pair's on tp, each in its own n+ ring, 2 um apart)
-     - met: least replica margin 0.306 V (vap's sink, ss_cold); vfp 0.589 V above VSS there; floating_share at least 35.9%; the wells pass DRC and LVS as drawn (ed_core's own sign-off)
+     - met: least replica margin 0.306 V (vap's sink, ss_cold); vfp 0.589 V above VSS there; floating_share at least 35.9%; the wells pass DRC and LVS as drawn (ed_core's own sign-off, drawn core)
    * - R21
      - the plan's quiescent items summed to 32.5 uA against 30 uA
      - medium

@@ -14,21 +14,16 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from results_table import TableError, cell, rows_of_config, values  # noqa: E402
+from results_table import TableError, cell, rows_of_config, table_rows, values  # noqa: E402
 
 MARK_PCT = 10.0
 
 
 def worst(text):
-    """{first cell: (worst, where)} of the tool's table.md (its '|' inside cells escaped); a row
-    the run did not measure has an empty worst cell, kept as None."""
+    """{first cell: (worst, where)} of the tool's table.md; a row the run did not measure has an
+    empty worst cell, kept as None (with its status in place of where)."""
     found = {}
-    for line in text.splitlines():
-        if not line.startswith("| ") or line.startswith("| Row ") or line.startswith("|---"):
-            continue
-        cells = [c.strip().replace("\x00", "|") for c in line.replace("\\|", "\x00").strip("|").split("|")]
-        if len(cells) != 8:
-            raise TableError(f"table.md: a row of {len(cells)} cells, not 8: {line[:60]!r}")
+    for cells in table_rows(text):
         if cells[2] == "":
             found[cells[0]] = (None, cells[7])
             continue
@@ -36,8 +31,6 @@ def worst(text):
             found[cells[0]] = (float(cells[2]), cells[4])
         except ValueError:
             raise TableError(f"table.md: worst figure {cells[2]!r} of {cells[0][:40]!r} is not a number") from None
-    if not found:
-        raise TableError("table.md holds no rows")
     return found
 
 

@@ -89,19 +89,24 @@ def values(text):
     return table
 
 
-def verdicts(text):
-    """{first cell: (limit, status)} of the tool's table.md (its '|' inside cells escaped)."""
-    found = {}
+def table_rows(text):
+    """The cells of each row of the tool's table.md (its '|' inside cells unescaped)."""
+    rows = []
     for line in text.splitlines():
         if not line.startswith("| ") or line.startswith("| Row ") or line.startswith("|---"):
             continue
         cells = [cell.strip().replace("\x00", "|") for cell in line.replace("\\|", "\x00").strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"table.md: a row of {len(cells)} cells, not 8: {line[:60]!r}")
-        found[cells[0]] = (cells[1], cells[7])
-    if not found:
+        rows.append(cells)
+    if not rows:
         raise TableError("table.md holds no rows")
-    return found
+    return rows
+
+
+def verdicts(text):
+    """{first cell: (limit, status)} of the tool's table.md."""
+    return {cells[0]: (cells[1], cells[7]) for cells in table_rows(text)}
 
 
 def at_corner(where, corner):
