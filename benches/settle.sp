@@ -13,7 +13,7 @@
 * name; the summing-branch cascodes' currents over the same step (R4) are the block bench
 * blk_slew's.
 * Not covered: mismatch, other step sizes.
-* every block, so that the deck also serves the drawn core's own configuration, which lists
+* include every block, so that the deck also serves the drawn core's own configuration, which lists
 * ed_core alone (the sign-off tool replaces the listed blocks with its own netlists)
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice

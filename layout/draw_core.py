@@ -74,8 +74,6 @@ CHANNEL_EDGE = 0.4   # ring's met1 to the nearest track pad
 REGION_GAP = 2.0     # outer box to outer box: hvnwell.8 between n-wells, hvi.2a otherwise
 BAND_GAP = 2.0
 
-N_FET, P_FET = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
-
 
 def g(v):
     # Snap to the 5 nm grid (x.1b)
@@ -452,12 +450,14 @@ def build_band(layout, index, band):
     """One band in a cell of its own: the regions' devices and rings; pins and channels in its
     own coordinates (diffusion bottoms at y = 0)."""
     cell = layout.create_cell(f"band{index}")
-    regions, x = [], 0.0
+    regions, x = [], None
     for name, kind, ring_net, items in band:
+        # Start each region its ring, its well or thick oxide and REGION_GAP past the last one's
+        margin = RING_W + (NWELL_TAP if kind == "p" else PTAP_HVI)
+        x = 0.0 if x is None else x + margin
         pins, box = place_items(cell, kind, items, x)
         regions.append({"name": name, "kind": kind, "ring": ring_net, "pins": pins, "box": box})
-        margin = RING_W + (NWELL_TAP if kind == "p" else PTAP_HVI)
-        x = box[2] + 2 * margin + REGION_GAP
+        x = box[2] + margin + REGION_GAP
     pins = [p for r in regions for p in r["pins"]]
 
     # Sort the pins into the two channels; two resistor ends side by side take a jumper
@@ -554,7 +554,7 @@ def main(path):
             for net, pins in b[side].pins.items():
                 tracks.setdefault(net, []).append((i, side))
                 xs.setdefault(net, []).extend(p.x for p in pins)
-    needs = [n for n in tracks if n in PORTS or len(tracks[n]) > 1 or n in CAP_NETS or n == "OUT"]
+    needs = [n for n in tracks if n in PORTS or len(tracks[n]) > 1 or n in CAP_NETS]
     wanted = {n: sorted(xs[n])[len(xs[n]) // 2] for n in needs}
     forced = {"OUT": g(caps[0]["m3"][0] - MIM_CLEAR - WIDE["OUT"] / 2),
               CAP_NETS[0]: g((caps[0]["capm"][0] + caps[0]["capm"][2]) / 2),
@@ -574,7 +574,7 @@ def main(path):
                 wire(top, "met2", min(ends), y, max(ends), y, w)
                 for p in pins:
                     if p.side != "ring":
-                        wire(top, "met1", p.x, p.y + b["dy"], p.x, y, p.width if p.width >= SD_M1 else SD_M1)
+                        wire(top, "met1", p.x, p.y + b["dy"], p.x, y, max(p.width, SD_M1))
                     via_stack(top, p.x, y, "met1", "met2")
                 if net in column:
                     via_stack(top, column[net], y, "met2", "met3", nx=1 + (w >= 0.6), ny=1 + (w >= 1.0))
@@ -587,7 +587,9 @@ def main(path):
             hi = top_edge
             top.shapes(layer(layout, "met3.label")).insert(db.DText(net, db.DTrans(g(x), g(hi - 0.5))))
         if net in CAP_NETS:
-            lo, hi = min(lo, cy - MIM_CLEAR - 0.5), max(hi, cy - MIM_CLEAR - 0.5)
+            # End below the capacitors: a column through a bottom plate would short it to OUT
+            assert hi < cy - MIM_CLEAR - 0.5, f"{net}'s track lies beside the capacitors"
+            hi = cy - MIM_CLEAR - 0.5
         wire(top, "met3", x, lo, x, hi, WIDE.get(net, COLUMN_W))
 
     # Wire the capacitors: each top plate down to its net's column, both bottom plates to OUT
@@ -600,6 +602,7 @@ def main(path):
     bar = caps[0]["m3"][3] + 3.0
     wire(top, "met3", column["OUT"], bar, (caps[1]["m3"][0] + caps[1]["m3"][2]) / 2, bar, 1.0)
 
+    # Write the layout and say its size
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
     box = top.dbbox()

@@ -16,11 +16,12 @@ idle current (10.25 uA at tt; 5.9 to 15.2 uA over the corners and input levels).
 
 Where the offset is trimmed: at INP = 1.5 V and 27 C (tt supply), by the two-code procedure in
 trim/, to within 0.5 mV of zero (row offset_trimmed). One DAC trims both input pairs there, so
-away from that point the trimmed offset is larger. Over 30 samples at tt (the sign-off run
-below): -0.19 to +0.26 mV at 1.5 V and 27 C; -3.71 to +3.63 mV across INP 0.25 to 2.75 V
-(offset_trimmed_cm); -1.02 to +1.19 mV at -40 and 85 C, INP 1.5 V (offset_trimmed_temp). Over
-200 samples (the command of `make offset-200`, commit 7a5122f): -4.28 to +4.91 mV at INP
-0.25 V, -2.96 to +3.62 mV at 2.75 V, -1.78 to +1.46 mV over temperature.
+away from that point the trimmed offset is larger. Over 30 samples at tt on the extracted core
+(the sign-off run below): -0.20 to +0.19 mV at 1.5 V and 27 C; -3.42 to +3.11 mV across INP
+0.25 to 2.75 V (offset_trimmed_cm); -1.17 to +1.30 mV at -40 and 85 C, INP 1.5 V
+(offset_trimmed_temp). Over 200 samples on the extracted core (the command of
+`make offset-200`, commit aae57ce): -0.210 to +0.209 mV trimmed, -4.67 to +4.32 mV across the
+input range, -1.39 to +1.70 mV over temperature.
 
 Every block is SPICE written by hand, one block a file, with the reason for each size beside
 the device (the trim DAC's 288 unit lines are typed out by the script beside it). The core,
