@@ -343,13 +343,15 @@ MIRROR_ORDER = "ABBAABBAAB"  # 10 + 10 unit pairs about a common centre
 BANDS = [
     # bottom summing mirror: MBL (SNL) and MBR (SNR), 10 + 10 units W=12 L=8
     [("mirror_n", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ORDER))],
-    # N tail, folding cascodes, floating NMOS half, class-AB driver NMOS | output NMOS on VSSO
+    # N tail, folding cascodes, floating NMOS half, class-AB driver NMOS, summing-node clamps |
+    # output NMOS on VSSO
     [("fold_n", "n", "VSS", [
         ("mos", 4, 4, ["VSS", "VSS", "tn", "VSS", "tn", "tn"], ["VSS", "nb", "nb", "nb", "tn"]),
         ("mos", 12, 1, ["SNL", "SNL", "FLB", "SNL"], ["SNL", "nc", "nc"]),
         ("mos", 12, 1, ["SNR", "GN", "SNR", "SNR"], ["nc", "nc", "SNR"]),
         alternating("FLB", "FLT", "vfn", 6),
-        alternating("GN", "GP", "van", 16)]),
+        alternating("GN", "GP", "van", 16),
+        ("mos", 1, 20, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])]),
      ("out_n", "n", "VSSO", [
         fingers("VSSO", "GN", "OUT", 10),
         ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"])])],
