@@ -134,10 +134,10 @@ XMBR9 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=2
 XMBR10 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * summing-node clamps: a diode NMOS from SNL and from SNR to VSS, W=1 L=20; off in operation
-* (the nodes sit near 0.4 V, under the diode's threshold). At EN's rise they take the P pair's
-* current, which charged SNL to 2.2 V before the bottom mirror ran and stalled the left
-* branch: OUT overshot 66 mV at ff, 85 C, 3.0 V (startup case b, extracted core). One each
-* side, so that their leakage matches
+* (the nodes sit at 0.24 to 0.42 V, under the diode's threshold). At EN's rise they take the
+* P pair's current, which charged SNL to 2.2 V before the bottom mirror ran and stalled the
+* left branch: OUT overshot 66 mV at ff, 85 C, 3.0 V (startup case b, extracted core). One
+* each side, so that their leakage matches
 XMCL SNL SNL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCR SNR SNR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -8,8 +8,8 @@ status. Severity: *high*, a binding row or the buffer's function fails in an ord
 *medium*, a margin, a mode change or a figure that can't be trusted; *low*, a fault of a bench
 or a document with no effect on the circuit. Figures are from the whole sign-off run of
 commit 81c6264 (CI on a clean clone, schematic with estimated wire loads) unless another run
-is named. The rows on what the drawn core shows (R2, R4, R5, R13, R17, R19, R20) give the
-whole sign-off run of commit 733bc22 (CI on a clean clone; ed_core drawn and extracted with
+is named. The rows on what the drawn core shows (R2, R4, R5, R13, R16, R17, R19, R20) give the
+whole sign-off run of commit b36a349 (CI on a clean clone; ed_core drawn and extracted with
 capacitances, ed_bias and ed_trim as schematics, the block benches blk_input, blk_slew and
 blk_output's block under test on the schematic parts), as "drawn core". Each bench runs
 alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
@@ -36,7 +36,7 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - f_u ceiling from phase margin at ff_cold; Miller capacitors to the cascode nodes
      - stability (f_u, phase and gain margin at INP 0.25, 1.5, 2.75 V) on the extracted core; row phase_margin
-     - met with the drawn core's parasitics (drawn core): phase margin at least 68.5 deg (ff_hot); f_u at 1.5 V from 1.68 MHz (ss_hot) to 2.66 MHz (ff_cold), against 1.77 to 2.82 MHz on the schematic (commit 81c6264); gain margin at least 18.6 dB
+     - met with the drawn core's parasitics (drawn core): phase margin at least 68.2 deg (ff_hot); f_u at 1.5 V from 1.68 MHz (ss_hot) to 2.67 MHz (ff_cold), against 1.77 to 2.82 MHz on the schematic (commit 81c6264); gain margin at least 18.0 dB
    * - R3
      - the P pair's knee near 1.5 V at ss_cold, 3.0 V, and supply rejection with mismatch
      - high
@@ -54,7 +54,7 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - equal capacitors, f_u at 1.5 V raised (0.66 pF each with a zero resistor)
      - psrr rows at every corner on the extracted core; the 30 dB stretch rows; f_u from stability
-     - met, stretch met with the drawn core's parasitics (drawn core): at 100 kHz at least 30.58 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch
+     - met, stretch met with the drawn core's parasitics (drawn core): at 100 kHz at least 30.62 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch
    * - R6
      - EN low leaves the class-AB driver on
      - high
@@ -102,7 +102,7 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - the trim covers it (no sample clamped); the P pair doubled in area (R3) lowers its share; the split by device is not made
      - offset bench (vos_untrim_mv, 30 samples) on the extracted core, whose pairs are drawn as common-centroid units with dummies; ``make offset-200``
-     - over budget: on the drawn core, sigma 3.42 mV over 30 samples (drawn core) and 2.89 mV over 200 (the command of ``make offset-200``, commit aae57ce; least trim range 11.77 mV, trimmed -0.210 to +0.209 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.21 mV and none is clamped
+     - over budget: on the drawn core, sigma 3.17 mV over 30 samples (drawn core) and 2.69 mV over 200 (the command of ``make offset-200`` on commit b36a349's circuits; least trim range 11.84 mV, trimmed -0.239 to +0.214 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.24 mV and none is clamped
    * - R14
      - the floating source set nothing; the output idle followed the input level (3.87 uA at ss_cold, INP 0.25 V)
      - high
@@ -118,9 +118,9 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
    * - R16
      - re-enable at 2.75 V overshot 60 mV; RB's node 0.35 V under VSS
      - high
-     - SPR and SNR parked; start-up pull weakened; pc joined to pb while the start-up runs; RB's node parked; on the drawn core also vfp joined to pb while the start-up runs (case b overshot 69.8 mV at ff_hot without it)
+     - SPR and SNR parked; start-up pull weakened; pc joined to pb while the start-up runs; RB's node parked; on the drawn core also vfp joined to pb while the start-up runs and diode clamps on SNL and SNR (without them case b overshot 69.8 mV at ff_hot, and 66.0 mV at the crossing ff, 85 C, 3.0 V)
      - startup cases b, c, d; rows enable_overshoot (10 mV) and enable_rail_excursion (300 mV)
-     - met: worst overshoot 6.7 mV (ff_hot, case c); the bias lines at most 206.6 mV past a rail (vfn, ff_hot). Drawn core: 7.76 mV (ff_hot, case b), 149.5 mV past a rail (ff_hot); design notes, "OUT overshot 70 mV at enable on the extracted core"
+     - met: worst overshoot 6.7 mV (ff_hot, case c); the bias lines at most 206.6 mV past a rail (vfn, ff_hot). Drawn core: 6.00 mV (ff_hot, case b), 142.0 mV past a rail (ff_hot); at the crossings ff 85 C 3.0 V and 3.6 V with high-R passives 6.09 and 4.14 mV (startup alone, commit b36a349's circuits); design notes, "OUT overshot 70 mV at enable on the extracted core" and the section after it
    * - R17
      - settle, iq and blk_input read devices inside ed_core, which extraction renumbers
      - high
@@ -138,7 +138,7 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - Cwell_tp (229 fF, zero-bias estimate from the well's area) in the schematic, then the drawn wells' junctions from extraction
      - settle and psrr on the extracted core
-     - done: the schematic's estimates are dropped; extraction (``signoff extract``, commit 733bc22) gives tp 117.7 fF to VSS (191 fF in all) and FLT 37.9 fF to VSS (219 fF in all, mostly to VDD from the top mirror's gates)
+     - done: the schematic's estimates are dropped; extraction (``signoff extract``, commit b36a349) gives tp 117.7 fF to VSS (191.5 fF in all) and FLT 37.8 fF to VSS (220.4 fF in all, mostly to VDD from the top mirror's gates)
    * - R20
      - the vfp replica stack needs 3.02 V at ss_cold; PMOS half at 15%
      - high

@@ -354,6 +354,21 @@ and low-C passives (ss_cold_rclow), ff 85 C 3.6 V with high-R and high-C passive
 | replica_headroom | at least 0.1 V | 0.8576 | 0.8999 | 0.2598 | 1.526 |
 | output_source_drive | at least 285 uA | 703.6 | 1165 | 907.3 | 875.7 |
 | output_sink_drive | at least 285 uA | 894.8 | 1778 | 1410 | 1114 |
+- On the drawn core: `make crossings CROSS_JOBS=3` at commit b36a349 (2026-12-25, the
+  extracted core with the summing-node clamps): all 24 runs passed, every row met. The rows
+  of blk_input and blk_output read the schematic parts and did not move; blk_bias's figures
+  moved in the fourth digit or less; stability and settle, which simulate the extracted core:
+
+| row | limit | ff_hot_lowv | ss_cold_highv | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|
+| phase_margin | at least 50 deg | 67.97 | 79.83 | 68.27 | 78.86 |
+| settling | at most 5 us | 1.09 | 1.909 | 1.121 | 1.513 |
+
+- The startup bench, which `make crossings` does not run, alone at each crossing
+  (`signoff sim -j 1 crossings/ensign_drive.crossings.toml startup --corner C`, commit
+  b36a349's circuits, extracted core): enable_overshoot 6.09 mV (ff_hot_lowv), 0.61 mV
+  (ss_cold_highv), 1.53 mV (ss_cold_rclow), 4.14 mV (ff_hot_rchigh); startup at most 2.44 us;
+  enable_rail_excursion at most 141.7 mV.
 
 ## The drawn core
 layout/draw_core.py draws ed_core (ed_input and ed_output) with klayout.db; `make layout`
@@ -366,7 +381,7 @@ n-well), and the regions sit side by side in seven bands, from the bottom:
 | band | regions (ring net) | what is in them |
 |---|---|---|
 | 0 | mirror_n (VSS) | bottom summing mirror, MBL and MBR as 10 + 10 unit pairs A B B A A B B A A B, a dummy at each end |
-| 1 | fold_n (VSS), out_n (VSSO) | N tail (3 units, dummies), NMOS cascodes (dummies), floating NMOS half (6 fingers), driver NMOS (16) / MN (10, dummies), MNOFF, MKSNR |
+| 1 | fold_n (VSS), out_n (VSSO) | N tail (3 units, dummies), NMOS cascodes (dummies), floating NMOS half (6 fingers), driver NMOS (16), the summing-node clamps / MN (10, dummies), MNOFF, MKSNR |
 | 2 | pair_n (VSS) | N pair, two-finger units A B B A, a dummy at each end |
 | 3 | degeneration (VSS), zero (VSSO) | RN1, RN2, RP1, RP2 as 4 x 18.5 um segments each, interleaved a b b a a b b a and c d d c c d d c / RZP, RZN as 5 x 22 um |
 | 4 | pair_p (tp), float_p (FLT) | P pair, units A B B A A B B A in an n-well on tp / floating PMOS half (6 fingers) in an n-well on FLT (design review R20) |
@@ -388,8 +403,8 @@ core), runs the kit's KLayout deck and Magic's rules, LVS (Magic's extraction ma
 netgen), the extraction with capacitances, the row core_settling at tt, ss_cold and ff_hot
 (the settle bench around the extracted core, with ed_bias and ed_trim as schematics), and
 the layout fault (tests/faults/pair_finger_on_other_input.patch), which LVS catches. In the
-CI run of commit 733bc22 it ended SIGNOFF PASS: DRC, LVS and extraction passed, core_settling
-read 1.41 us at tt, 2.23 us at ss_cold and 0.876 us at ff_hot (at most 5 us), and the fault
+CI run of commit b36a349 it ended SIGNOFF PASS: DRC, LVS and extraction passed, core_settling
+read 1.40 us at tt, 2.23 us at ss_cold and 0.876 us at ff_hot (at most 5 us), and the fault
 was caught.
 
 doc/ed_core_layout.png is the layout, drawn by layout/plot_layout.py (`make layout-picture`)
@@ -410,7 +425,7 @@ from the GDS that layout/draw_core.py builds.
 - KLayout's m2.2: a 2 x 2 via2 array is wider than a 0.6 um rail track. Fix: arrays sized to
   their track.
 - Seen in `signoff run signoff/ed_core.toml --only drc,lvs` while drawing (commit 6ff62f5 is
-  the first that passes both); shows it: the CI run of commit 733bc22.
+  the first that passes both); shows it: the CI run of commit b36a349.
 
 ## The parked core's operating point did not converge (blk_output)
 - Seen: on the extracted core, the blk_output bench's EN-low operating points failed (gmin
@@ -450,45 +465,70 @@ from the GDS that layout/draw_core.py builds.
   before the P pair's current can stall it: 7.76 mV at ff_hot, 3.38 mV at tt, 2.71 mV at
   ss_hot, 1.09 mV at ss_cold and 0.82 mV at ff_cold (startup at each corner, extracted core).
 - Shows it: row enable_overshoot in the whole sign-off run of commit 733bc22 (CI): 7.76 mV
-  worst (ff_hot), against 10 mV. The margin is 2.2 mV; the crossings of the corners were not
-  run for the startup bench.
+  worst (ff_hot), against 10 mV. That margin was thin: at a crossing the row failed again
+  (next section).
+
+## OUT overshot 66 mV at enable at ff, 85 C, 3.0 V (startup case b, extracted core)
+- Seen: with XMSTF, startup case b overshot 66.0 mV at the crossing ff_hot_lowv (ff, 85 C,
+  3.0 V) on the extracted core, and 4.6 mV at ff_hot_rchigh. `signoff sim -j 1
+  crossings/ensign_drive.crossings.toml startup --corner ff_hot_lowv` on commit 3e542b8; the
+  startup bench is not among `make crossings`' benches, so CI and that target had not shown it.
+  The schematic without its wire loads overshot 13.3 mV there.
+- Cause: as in the section above. At 3.0 V the P tail turns on (pb under VDD less a
+  threshold) well before nb is up; SNL rose to 2.3 V, the bottom mirror's gate FLB only rose
+  once vfn and the left branch ran, and GP fell to 1.42 V.
+- Tried: the output stage and the driver lines held off until the bias is up (ENI and ENB
+  made EN and not ST, ST held high while EN is low, the parks of GP, GN, SPR, SNR, van and
+  vap on them): 153.2 mV at ff_hot_lowv, 149.8 mV at ff_hot, 18.0 mV at tt. The first stage
+  then runs saturated for longer and drives GP further, as holding van did above. Reverted.
+- Fix: a diode NMOS (W=1 L=20) from SNL and from SNR to VSS in ed_input (XMCL, XMCR), drawn in
+  band 1. In operation SNL and SNR sit at 0.24 to 0.42 V (blk_input, INP 1.5 V, the five
+  corners), under the diodes' threshold; at EN's rise
+  they take the P pair's current, so SNL no longer stalls the left branch. Case b at
+  ff_hot_lowv: 6.09 mV (schematic without wire loads 6.55 mV); ff_hot 6.00 mV, tt 2.77 mV,
+  ss_cold 1.10 mV (startup at each, extracted core, commit b36a349's circuits). One diode each
+  side, so that their leakage, which adds to the summing branches, matches.
+- Shows it: row enable_overshoot in the whole sign-off run of commit b36a349 (CI): 6.00 mV
+  worst (ff_hot, case b); startup at the crossings ff_hot_lowv 6.09 mV and ff_hot_rchigh
+  4.14 mV. The same clamps took level 1 of the function bench (the enable at INP 0.25 V)
+  at ss_cold from 3.64 us (commit 733bc22) to 2.29 us.
 
 ## Schematic against extracted core
 Each row's figure at tt and at its worst corner on the schematic (the whole sign-off run of
 commit 81c6264, with the estimated wire loads) and with ed_core drawn and extracted (the
-whole sign-off run of commit 733bc22, CI on a clean clone), as doc/extraction_table.py lays
+whole sign-off run of commit b36a349, CI on a clean clone), as doc/extraction_table.py lays
 them out from the two runs' values.csv and table.md. Rows of the block benches blk_input
 and blk_output read the schematic parts in both runs (design review R17), so they do not
 move.
 
-<!-- generated by doc/extraction_table.py: schematic from the sign-off run of commit 81c6264, extracted core from the sign-off run of commit 733bc22; ** marks a worst figure moved by more than 10% -->
+<!-- generated by doc/extraction_table.py: schematic from the sign-off run of commit 81c6264, extracted core from the sign-off run of commit b36a349; ** marks a worst figure moved by more than 10% -->
 | row | unit | tt, schematic | tt, extracted | worst, schematic | worst, extracted | change |
 |---|---|---|---|---|---|---|
 | function_tt | mV | 0.3913 | 0.4007 | 0.3913 (tt) | 0.4007 (tt) | +2.4% |
-| function_corners | us | 2.053 | 2.608 | 2.638 (ss_hot) | 3.641 (ss_cold) | +38.0% ** |
-| settling | us | 1.336 | 1.41 | 2.15 (ss_cold) | 2.231 (ss_cold) | +3.8% |
-| offset_trimmed | mV | -0.1927 .. 0.2551 (30 samples) | -0.2025 .. 0.1857 (30 samples) | 0.2551 (tt sample 18) | -0.2025 (tt sample 21) | -179.4% ** |
-| offset_untrimmed_sigma | mV | 2.684 (sigma of 30 samples) | 3.416 (sigma of 30 samples) | 2.684 (tt, sigma of 30 samples) | 3.416 (tt, sigma of 30 samples) | +27.2% ** |
-| offset_trimmed_cm | mV | -3.706 .. 3.629 (30 samples) | -3.42 .. 3.113 (30 samples) | 3.342 (tt sample 1) | 1.965 (tt sample 1) | -41.2% ** |
-| offset_trimmed_temp | mV | -1.02 .. 1.195 (30 samples) | -1.173 .. 1.297 (30 samples) | -0.6344 (tt sample 1) | -0.355 (tt sample 1) | +44.0% ** |
+| function_corners | us | 2.053 | 2.115 | 2.638 (ss_hot) | 2.461 (ss_hot) | -6.7% |
+| settling | us | 1.336 | 1.404 | 2.15 (ss_cold) | 2.232 (ss_cold) | +3.8% |
+| offset_trimmed | mV | -0.1927 .. 0.2551 (30 samples) | -0.204 .. 0.1963 (30 samples) | 0.2551 (tt sample 18) | -0.204 (tt sample 29) | -180.0% ** |
+| offset_untrimmed_sigma | mV | 2.684 (sigma of 30 samples) | 3.172 (sigma of 30 samples) | 2.684 (tt, sigma of 30 samples) | 3.172 (tt, sigma of 30 samples) | +18.2% ** |
+| offset_trimmed_cm | mV | -3.706 .. 3.629 (30 samples) | -3.777 .. 3.429 (30 samples) | 3.342 (tt sample 1) | 2.969 (tt sample 1) | -11.2% ** |
+| offset_trimmed_temp | mV | -1.02 .. 1.195 (30 samples) | -1.853 .. 1.578 (30 samples) | -0.6344 (tt sample 1) | -1.853 (tt sample 1) | -192.1% ** |
 | trim_range | mV | 12.82 | 13.16 | 12.81 (tt) | 13.16 (tt) | +2.7% |
 | trim_step | mV | 0.4069 | 0.418 | 0.4069 (tt) | 0.418 (tt) | +2.7% |
-| phase_margin | deg | 74.23 | 75.39 | 67.12 (ff_hot) | 68.55 (ff_hot) | +2.1% |
+| phase_margin | deg | 74.23 | 75.14 | 67.12 (ff_hot) | 68.23 (ff_hot) | +1.6% |
 | psrr_vdd_dc | dB | 101.8 | 101.5 | 99.32 (ff_cold) | 99.04 (ff_cold) | -0.3% |
 | psrr_vss_dc | dB | 123.1 | 122.1 | 93.43 (ss_hot) | 93.21 (ss_hot) | -0.2% |
-| psrr_vdd_100k | dB | 33.08 | 32.64 | 30.98 (ss_hot) | 30.58 (ss_hot) | -1.3% |
-| psrr_vss_100k | dB | 33.27 | 32.98 | 31.13 (ss_hot) | 30.86 (ss_hot) | -0.9% |
+| psrr_vdd_100k | dB | 33.08 | 32.69 | 30.98 (ss_hot) | 30.62 (ss_hot) | -1.1% |
+| psrr_vss_100k | dB | 33.27 | 32.92 | 31.13 (ss_hot) | 30.81 (ss_hot) | -1.0% |
 | swing_high | mV | 50.17 | 50.19 | 61.72 (ss_hot) | 61.76 (ss_hot) | +0.1% |
 | swing_low | mV | 35.25 | 35.27 | 46.51 (ss_hot) | 46.53 (ss_hot) | +0.0% |
 | quiescent | uA | 29.8 | 29.8 | 29.8 (tt) | 29.8 (tt) | +0.0% |
-| startup | us | 2.462 | 2.51 | 3.324 (ss_hot) | 3.404 (ss_hot) | +2.4% |
+| startup | us | 2.462 | 2.51 | 3.324 (ss_hot) | 3.403 (ss_hot) | +2.4% |
 | model_settling | | - | - | not measured | not measured | - |
 | quiescent_stretch | uA | 29.8 | 29.8 | 29.8 (tt) | 29.8 (tt) | +0.0% |
-| psrr_vdd_100k_stretch | dB | 33.08 | 32.64 | 30.98 (ss_hot) | 30.58 (ss_hot) | -1.3% |
-| psrr_vss_100k_stretch | dB | 33.27 | 32.98 | 31.13 (ss_hot) | 30.86 (ss_hot) | -0.9% |
+| psrr_vdd_100k_stretch | dB | 33.08 | 32.69 | 30.98 (ss_hot) | 30.62 (ss_hot) | -1.1% |
+| psrr_vss_100k_stretch | dB | 33.27 | 32.92 | 31.13 (ss_hot) | 30.81 (ss_hot) | -1.0% |
 | output_idle | uA | 10.25 | 10.25 | 6.561 (ss_cold) | 6.561 (ss_cold) | -0.0% |
-| tracking_corners | mV | 0.3913 | 0.4007 | 0.4927 (ff_hot) | 0.5036 (ff_hot) | +2.2% |
-| disabled_current | uA | 0.0002796 | 0.0003553 | 0.002746 (ff_hot) | 0.002807 (ff_hot) | +2.2% |
+| tracking_corners | mV | 0.3913 | 0.4007 | 0.4927 (ff_hot) | 0.5035 (ff_hot) | +2.2% |
+| disabled_current | uA | 0.0002796 | 0.0004003 | 0.002746 (ff_hot) | 0.002879 (ff_hot) | +4.8% |
 | input_p_pair_top | V | 2.073 | 2.073 | 1.69 (ss_cold) | 1.69 (ss_cold) | +0.0% |
 | input_n_pair_bottom | V | 1.065 | 1.065 | 1.104 (ss_cold) | 1.104 (ss_cold) | +0.0% |
 | input_n_itail_gm | V | 0.2786 | 0.2786 | 0.2047 (ss_cold) | 0.2047 (ss_cold) | +0.0% |
@@ -496,61 +536,58 @@ move.
 | output_source_drive | uA | 877.1 | 877.1 | 637.8 (ss_hot) | 637.8 (ss_hot) | +0.0% |
 | output_sink_drive | uA | 1224 | 1224 | 823.3 (ss_hot) | 823.3 (ss_hot) | +0.0% |
 | dac_supply | uA | 0.2505 | 0.2505 | 0.255 (ff_hot) | 0.255 (ff_hot) | +0.0% |
-| bias_zero_state | % | 3.142e-06 | 2.688e-06 | 2.847e-05 (ff_hot) | 1.674e-05 (ff_hot) | -41.2% ** |
+| bias_zero_state | % | 3.142e-06 | 2.695e-06 | 2.847e-05 (ff_hot) | 1.676e-05 (ff_hot) | -41.1% ** |
 | bias_parks_vfp | mV | 0.0006995 | 0.0006999 | 0.001122 (ss_hot) | 0.001124 (ss_hot) | +0.2% |
-| bias_parks_vfn | mV | 8.182e-05 | 7.611e-05 | 0.0001117 (ff_hot) | 0.0001045 (ff_hot) | -6.4% |
+| bias_parks_vfn | mV | 8.182e-05 | 7.662e-05 | 0.0001117 (ff_hot) | 0.0001051 (ff_hot) | -5.9% |
 | floating_share | % | 39.1 | 39.1 | 35.94 (ss_cold) | 35.94 (ss_cold) | +0.0% |
 | replica_headroom | V | 0.9035 | 0.9035 | 0.3064 (ss_cold) | 0.3064 (ss_cold) | +0.0% |
-| psrr_vdd_dc_mismatch | dB | - | - | 71.83 (ss_cold sample 8) | 68.32 (ss_cold sample 6) | -4.9% |
-| psrr_vss_dc_mismatch | dB | - | - | 78.91 (ss_cold sample 21) | 82.95 (ss_cold sample 5) | +5.1% |
+| psrr_vdd_dc_mismatch | dB | - | - | 71.83 (ss_cold sample 8) | 68.08 (ss_cold sample 27) | -5.2% |
+| psrr_vss_dc_mismatch | dB | - | - | 78.91 (ss_cold sample 21) | 80.35 (ss_cold sample 30) | +1.8% |
 | output_idle_in025 | uA | 9.323 | 9.323 | 5.955 (ss_cold) | 5.954 (ss_cold) | -0.0% |
 | output_idle_in275 | uA | 9.298 | 9.298 | 5.888 (ss_cold) | 5.888 (ss_cold) | +0.0% |
-| supply_edge | mV | 54.8 | 54.96 | 54.87 (ss_cold) | 55.25 (ss_cold) | +0.7% |
-| supply_edge_recovery | us | 0.5278 | 0.5886 | 0.8161 (ss_hot) | 0.8839 (ss_hot) | +8.3% |
-| enable_overshoot | mV | 2.938 | 3.384 | 6.725 (ff_hot) | 7.758 (ff_hot) | +15.4% ** |
-| enable_rail_excursion | mV | 181.2 | 131.9 | 206.6 (ff_hot) | 149.5 (ff_hot) | -27.6% ** |
+| supply_edge | mV | 54.8 | 54.18 | 54.87 (ss_cold) | 54.89 (ss_hot) | +0.0% |
+| supply_edge_recovery | us | 0.5278 | 0.5831 | 0.8161 (ss_hot) | 0.8808 (ss_hot) | +7.9% |
+| enable_overshoot | mV | 2.938 | 2.769 | 6.725 (ff_hot) | 5.999 (ff_hot) | -10.8% ** |
+| enable_rail_excursion | mV | 181.2 | 124.5 | 206.6 (ff_hot) | 142 (ff_hot) | -31.3% ** |
 
 Where a worst figure moved by more than 10%:
-- function_corners (+38%): its worst is level 1 at ss_cold, the enable with INP at 0.25 V
-  (3.64 us against 1.98 us). The schematic without its estimated wire loads takes 3.60 us
-  there too (`signoff sim ... function --corner ss_cold --schematic`, commit 4431372), and
-  the extracted core without XMSTF 3.58 us: the change came with dropping the estimated
-  loads, not with the layout's parasitics. Which of the dropped loads had sped level 1 up
-  was not isolated. The other levels moved by 5 to 10%.
 - offset rows: the extracted netlist holds its devices in another order and number (each
-  finger its own device), so each sample's mismatch draws differ from the schematic's and
-  sample-by-sample figures do not compare. The untrimmed sigma of the 30 samples rose from
-  2.68 to 3.42 mV; over 200 samples (`make offset-200`'s command, commit aae57ce) it is
-  2.89 mV against 2.80 mV on the schematic, and the 30 samples are the first 30 of those
-  200: the 30-sample figure's rise is sampling. The kit scales each device's threshold
-  mismatch with its own area, so fingers that sum to the schematic's width keep its sigma;
-  each resistor segment adds a contact head with its own mismatch (6.3% over sqrt(w)), about
-  40 ohm a head at W = 0.5, against 50 kohm.
+  finger its own device, the clamps added), so each sample's mismatch draws differ from the
+  schematic's and sample-by-sample figures do not compare. The untrimmed sigma of the 30
+  samples reads 3.17 mV against 2.68 mV; over 200 samples (`make offset-200`'s command) it is
+  2.69 mV against 2.80 mV on the schematic, and the 30 samples are the first 30 of those
+  200. The kit scales each device's threshold mismatch with its own area, so fingers that
+  sum to the schematic's width keep its sigma; each resistor segment adds a contact head with
+  its own mismatch (6.3% over sqrt(w)), about 40 ohm a head at W = 0.5, against 50 kohm.
 - bias_zero_state: the operating point's bias current against the power-up transient's,
   1.7e-5 % at worst, far below the solver's relative tolerance (1e-4); both runs are noise.
-- enable_overshoot (+15%) and enable_rail_excursion (-28%): the drawn core's parasitics and
-  the fix of "OUT overshot 70 mV at enable on the extracted core" (vfp joined to pb while ST
-  is high). The bench prints the worst excursion of each case, not of each line, so which
-  line fell was not read.
+- enable_overshoot (-11%) and enable_rail_excursion (-31%): the fixes of the two sections on
+  the enable overshoot (vfp joined to pb while ST is high, the summing-node clamps). The bench
+  prints the worst excursion of each case, not of each line, so which line fell was not read.
+- function_corners did move by more than 10% on the way: in the run of commit 733bc22, before
+  the clamps, level 1 at ss_cold took 3.64 us against 1.98 us on the schematic, by the same
+  mechanism as startup case b (the schematic without its wire loads took 3.60 us too). With
+  the clamps it is 2.29 us, and the row's worst is 2.46 us (ss_hot) against 2.64 us.
 
 The extracted capacitance on the nodes that set the poles, summed over every capacitor of
 the extracted netlist with a terminal on the net (layout/net_caps.py on
 build/extracted/ed_core.spice, `signoff extract signoff/ed_core.toml ed_core` at commit
-733bc22), against the estimated wire loads that the schematic carried until the core was drawn:
+b36a349), against the estimated wire loads that the schematic carried until the core was drawn:
 
 | net | estimated wire load on the schematic | extracted, all capacitors on the net | of which |
 |---|---|---|---|
-| GP | 20 fF (10 in ed_input, 10 in ed_output) | 94.6 fF | |
-| GN | 20 fF | 77.1 fF | |
-| SPR | 10 fF | 87.5 fF | |
-| SNR | 10 fF | 87.6 fF | |
-| OUT | 20 fF | 145.9 fF | 56.7 fF to the top plates SPRZ and SNRZ (met4 over met3 outside capm) |
-| tp (P pair's well and common source) | 233 fF (229 fF well junction, 4 fF wire) | 191.2 fF | 117.7 fF to VSS |
-| FLT (floating half's well, top mirror's gates) | 32 fF (24 fF well junction, 8 fF wire) | 219.2 fF | 108.6 fF to VDD, 37.9 fF to VSS |
+| GP | 20 fF (10 in ed_input, 10 in ed_output) | 95.8 fF | |
+| GN | 20 fF | 86.1 fF | |
+| SPR | 10 fF | 87.7 fF | |
+| SNR | 10 fF | 112.0 fF | |
+| OUT | 20 fF | 141.7 fF | 56.7 fF to the top plates SPRZ and SNRZ (met4 over met3 outside capm) |
+| tp (P pair's well and common source) | 233 fF (229 fF well junction, 4 fF wire) | 191.5 fF | 117.7 fF to VSS |
+| FLT (floating half's well, top mirror's gates) | 32 fF (24 fF well junction, 8 fF wire) | 220.4 fF | 108.5 fF to VDD, 37.8 fF to VSS |
 
 The summing nodes and the output gates reach several bands (SPR, for example, the top mirror
 in band 5, the N pair in band 2, the zero resistor in band 3 and the PMOS cascode and MKSPR
-in band 6), so each carries 70 to 90 fF of tracks and columns where 10 to 20 fF were
-estimated. On OUT, 56.7 fF is the two MIMs' met4 top plates over their met3 bottom plates
-outside capm, which Magic adds to each capacitor (about 4%). f_u at INP 1.5 V fell by about
-5% (1.68 to 2.66 MHz against 1.77 to 2.82 MHz) and the phase margin rose by 1 to 2 deg.
+in band 6), so each carries 85 to 112 fF of tracks and columns where 10 to 20 fF were
+estimated; SNR's wiring also reaches its clamp in band 1. On OUT, 56.7 fF is the two MIMs'
+met4 top plates over their met3 bottom plates outside capm, which Magic adds to each
+capacitor (about 4%). f_u at INP 1.5 V fell by about 5% (1.68 to 2.67 MHz against 1.77 to
+2.82 MHz) and the worst phase margin rose by 1.1 deg (68.2 deg at ff_hot against 67.1).
