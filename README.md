@@ -32,10 +32,11 @@ The model and the datasheet are not built yet (see "Open items").
 
 ![ed_core layout](doc/ed_core_layout.png)
 
-The drawn core, 228.4 x 188.0 um: guard-ringed regions in seven bands (the summing mirrors at
-the bottom and in the middle, the pairs, the interleaved degeneration and zero resistors, the
-driver and output devices at the top and the bottom), the two Miller capacitors side by side
-at the right. Picture drawn by layout/plot_layout.py (`make layout-picture`) from the GDS
+The drawn core, 228.4 x 188.0 um: guard-ringed regions in seven bands, from the bottom the
+bottom summing mirror; the NMOS tail, cascodes, floating half, driver and output devices; the
+N pair; the interleaved degeneration and the zero resistors; the P pair and the floating
+PMOS half; the top summing mirror; the PMOS tail, cascodes, driver and output devices. The two
+Miller capacitors stand side by side at the right. Picture drawn by layout/plot_layout.py (`make layout-picture`) from the GDS
 that layout/draw_core.py builds; the design notes, "The drawn core", describe it.
 
 ## Block diagram
