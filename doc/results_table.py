@@ -7,8 +7,8 @@ build/signoff/ensign_drive/spec: values.csv (one figure per row and corner or sa
 table.md (the tool's own verdict on each row). This script judges nothing: each row's
 limit and status are copied from table.md, and the figures at each corner are laid out
 from values.csv. Its last column says which netlist of ed_core the row's bench simulates,
-read from the configuration and the bench's deck. A row in one file and not the other, a garbled number or a missing file
-is an error.
+read from the configuration and the bench's deck. A row in one file and not the other, a
+garbled number or a missing file is an error.
 """
 
 import csv
@@ -25,16 +25,20 @@ class TableError(Exception):
     """An input that can't be read as this table needs."""
 
 
-def rows_of_config(root):
-    """[(name, about)] of every [[spec]] row, in the order of the configuration files."""
-    rows = []
+def configs(root):
+    """The parsed configuration files, locked limits first."""
+    parsed = []
     for name in CONFIGS:
         path = pathlib.Path(root) / name
         if not path.is_file():
             raise TableError(f"{path} does not exist")
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
-            rows.append((spec["name"], spec.get("about", spec["name"])))
-    return rows
+        parsed.append(tomllib.loads(path.read_text()))
+    return parsed
+
+
+def rows_of_config(root):
+    """[(name, about)] of every [[spec]] row, in the order of the configuration files."""
+    return [(spec["name"], spec.get("about", spec["name"])) for data in configs(root) for spec in data.get("spec", [])]
 
 
 def core_netlist(root, bench, drawn):
@@ -60,16 +64,15 @@ def core_netlist(root, bench, drawn):
 def netlists_of_rows(root):
     """{row: the netlist of ed_core that its bench simulates}; 'no bench' where none exists yet."""
     benches, specs, drawn = {}, [], False
-    for name in CONFIGS:
-        path = pathlib.Path(root) / name
-        if not path.is_file():
-            raise TableError(f"{path} does not exist")
-        data = tomllib.loads(path.read_text())
+    for data in configs(root):
         benches.update({bench["name"]: bench for bench in data.get("bench", [])})
         specs += data.get("spec", [])
         drawn |= any(cell.get("name") == "ed_core" and cell.get("layout") for cell in data.get("cell", []))
-    return {spec["name"]: core_netlist(root, benches[spec["figure"].split(".")[0]], drawn)
-            if spec["figure"].split(".")[0] in benches else "no bench" for spec in specs}
+    found = {}
+    for spec in specs:
+        bench = benches.get(spec["figure"].split(".")[0])
+        found[spec["name"]] = core_netlist(root, bench, drawn) if bench else "no bench"
+    return found
 
 
 def values(text):

@@ -324,13 +324,10 @@ def series(w, l, order, ends):
     return [("res", w, l, segments)]
 
 
-def fingers(rail, gate, drain, count, dummies=True):
+def fingers(rail, gate, drain, count):
     """count unit fingers W=4 L=1 alternating source and drain, rail dummies at the ends."""
     sd = [rail] + [drain if k % 2 else rail for k in range(1, count + 1)]
-    gates = [gate] * count
-    if dummies:
-        sd, gates = [rail] + sd + [sd[-1]], [rail] + gates + [rail]
-    return ("mos", 4, 1, sd, gates)
+    return ("mos", 4, 1, [rail] + sd + [sd[-1]], [rail] + [gate] * count + [rail])
 
 
 def alternating(first, second, gate, count, w=4, l=1):
@@ -476,8 +473,7 @@ def build_band(layout, index, band):
                 del channel.pins[net]
     # Tie each ring to its net in the top channel, at the ring's left bar
     for r in regions:
-        r["ring_pin"] = Pin(r["ring"], "ring", g(r["box"][0] - RING_W / 2), None)
-        top.add(r["ring_pin"])
+        top.add(Pin(r["ring"], "ring", g(r["box"][0] - RING_W / 2), None))
 
     # Stack the tracks: rails nearest the devices, then the rest by name
     order = lambda names: sorted(names, key=lambda n: (n not in WIDE, n))
@@ -548,6 +544,8 @@ def main(path):
     cy = g((low + high - CAP_SIDE) / 2)
     caps = [mim_cap(top, CAP_SIDE, CAP_SIDE, cx + k * (CAP_SIDE + MIM_GAP), cy) for k in range(2)]
     right = caps[1]["m3"][2]
+    # the top plates' vias, below the capacitors by the clearance to capm
+    plate_via_y = cy - MIM_CLEAR - 0.5
 
     # Gather each net's tracks (band, side) and where its pins lie
     tracks, xs = {}, {}
@@ -590,13 +588,13 @@ def main(path):
             top.shapes(layer(layout, "met3.label")).insert(db.DText(net, db.DTrans(g(x), g(hi - 0.5))))
         if net in CAP_NETS:
             # End below the capacitors: a column through a bottom plate would short it to OUT
-            assert hi < cy - MIM_CLEAR - 0.5, f"{net}'s track lies beside the capacitors"
-            hi = cy - MIM_CLEAR - 0.5
+            assert hi < plate_via_y, f"{net}'s track lies beside the capacitors"
+            hi = plate_via_y
         wire(top, "met3", x, lo, x, hi, WIDE.get(net, COLUMN_W))
 
     # Wire the capacitors: each top plate down to its net's column, both bottom plates to OUT
     for k, cap in enumerate(caps):
-        x, y = column[CAP_NETS[k]], cy - MIM_CLEAR - 0.5
+        x, y = column[CAP_NETS[k]], plate_via_y
         wire(top, "met4", x, y, x, cap["m4"][1] + 1.0, 1.0)
         via_stack(top, x, y, "met3", "met4", nx=2, ny=2)
         tab = (cap["m3"][0] + cap["m3"][2]) / 2
