@@ -10,7 +10,7 @@ VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
 .PHONY: all signoff layout layout-picture test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
-        results-table clean
+        results-table datasheet clean
 
 all: signoff
 
@@ -27,7 +27,7 @@ layout-picture: layout
 # bench at every corner on the extracted core, the offset samples, the planted fault. Each
 # verdict is the last line of its run; only SIGNOFF PASS is signed off. The pending list is
 # printed first, whole: a run names only the pending items that fail in it.
-signoff: layout
+signoff: layout venv
 	@echo "make: signoff/pending, every item not met or not built:"
 	@cat signoff/pending
 	signoff run $(CORE_CONFIG)
@@ -35,10 +35,11 @@ signoff: layout
 	@test -f $(TABLE) || { echo "make: the run left no $(TABLE)"; exit 1; }
 	@cat $(TABLE)
 
-# pytest lives in a virtual environment of the build folder, so CI needs no HOME
+# pytest, and the model's numpy and the datasheet's matplotlib, live in a virtual environment
+# of the build folder, so CI needs no HOME; the model bench runs on its Python
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest==8.3.4
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest==8.3.4 numpy==2.2.1 matplotlib==3.10.0
 
 venv: $(VENV)/bin/python
 
@@ -103,6 +104,31 @@ $(CROSS_RUNS): crossing/%:
 # The README's table of results, laid out from the last whole sign-off run (`make` first).
 results-table:
 	python3 doc/results_table.py $(dir $(TABLE)) $$(git rev-parse --short HEAD) $$(date -u +%F)
+
+# The datasheet's plots (doc/fig_*.png) at tt on the extracted core: the plot benches of
+# doc/datasheet.toml one after another, then the offset samples, each in its own --out folder
+# under DATASHEET_DIR with its printout beside it (BENCH.log); the commit and each command are
+# recorded there, and doc/datasheet_plots.py draws the figures, each naming its run. To redraw
+# from those folders without simulating: build/venv/bin/python doc/datasheet_plots.py --from build/datasheet
+DATASHEET_DIR     := build/datasheet
+DATASHEET_BENCHES := plot_step plot_loop_gain plot_psrr plot_supply_edge
+DATASHEET_OFFSET  := signoff sim $(CONFIG) offset --corner tt --samples 30 --out $(DATASHEET_DIR)/offset -j 2
+
+datasheet: layout venv
+	rm -rf $(DATASHEET_DIR)
+	@mkdir -p $(DATASHEET_DIR)
+	git rev-parse --short HEAD > $(DATASHEET_DIR)/commit
+	git status --short > $(DATASHEET_DIR)/status
+	@for bench in $(DATASHEET_BENCHES); do \
+	  command="signoff sim doc/datasheet.toml $$bench --corner tt --out $(DATASHEET_DIR)/$$bench -j 1"; \
+	  echo "$$command" | tee -a $(DATASHEET_DIR)/commands; \
+	  $$command > $(DATASHEET_DIR)/$$bench.log 2>&1 || \
+	    { cat $(DATASHEET_DIR)/$$bench.log; echo "datasheet: $$bench FAILED, see $(DATASHEET_DIR)/$$bench.log"; exit 1; }; \
+	done
+	@echo "$(DATASHEET_OFFSET)" | tee -a $(DATASHEET_DIR)/commands
+	@$(DATASHEET_OFFSET) > $(DATASHEET_DIR)/offset.log 2>&1 || \
+	  { cat $(DATASHEET_DIR)/offset.log; echo "datasheet: offset FAILED, see $(DATASHEET_DIR)/offset.log"; exit 1; }
+	$(VENV)/bin/python doc/datasheet_plots.py --from $(DATASHEET_DIR) --out doc
 
 clean:
 	rm -rf build
