@@ -106,12 +106,14 @@ results-table:
 	python3 doc/results_table.py $(dir $(TABLE)) $$(git rev-parse --short HEAD) $$(date -u +%F)
 
 # The datasheet's plots (doc/fig_*.png) at tt on the extracted core: the plot benches of
-# doc/datasheet.toml one after another, then the offset samples, each in its own --out folder
-# under DATASHEET_DIR with its printout beside it (BENCH.log); the commit and each command are
-# recorded there, and doc/datasheet_plots.py draws the figures, each naming its run. To redraw
-# from those folders without simulating: build/venv/bin/python doc/datasheet_plots.py --from build/datasheet
+# doc/datasheet.toml one after another, then the model's long records (its command bench
+# model_records), then the offset samples, each in its own --out folder under DATASHEET_DIR
+# with its printout beside it (BENCH.log); the commit and each command are recorded there, and
+# doc/datasheet_plots.py draws the figures, each naming its run. To redraw from those folders
+# without simulating: build/venv/bin/python doc/datasheet_plots.py --from build/datasheet
+# (--figures model: only the model's two, from a folder that holds its run alone)
 DATASHEET_DIR     := build/datasheet
-DATASHEET_BENCHES := plot_step plot_loop_gain plot_psrr plot_supply_edge
+DATASHEET_BENCHES := plot_step plot_loop_gain plot_psrr plot_supply_edge model_records
 DATASHEET_OFFSET  := signoff sim $(CONFIG) offset --corner tt --samples 30 --out $(DATASHEET_DIR)/offset -j 2
 
 datasheet: layout venv

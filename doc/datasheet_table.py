@@ -1,0 +1,156 @@
+"""The datasheet's electrical characteristics, from one whole sign-off run.
+
+    python3 doc/datasheet_table.py RUN_FOLDER COMMIT DATE > characteristics.md
+
+RUN_FOLDER is build/signoff/ensign_drive/spec of `signoff run signoff/ensign_drive.toml`:
+values.csv (one figure per row and corner or sample) and, for the model's own figures, the
+model bench's printout at each corner (model/CORNER/command.log). Two tables:
+1. every [[spec]] row but the stretch rows (which repeat a row's figure): min and max over the
+   five corners (or over the samples), typ at tt, the unit, and where the figure comes from
+   (extracted core, schematic parts, or the model against the extracted core);
+2. the model's figures beside the transistors' own, from the model bench at each corner.
+It judges nothing. A missing file, row or figure, or a garbled number, is an error.
+"""
+
+import math
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import results_table as rt  # noqa: E402  (the README table's readers)
+
+# the model bench's figures the datasheet shows, as (label, model figure, transistors' figure, unit)
+MODEL_FIGURES = (
+    ("settling, worse edge", "model_t_settle_us", "tr_t_settle_us", "us"),
+    ("settling, rising edge", "model_t_rise_us", "tr_t_rise_us", "us"),
+    ("settling, falling edge", "model_t_fall_us", "tr_t_fall_us", "us"),
+    ("slew, rising, both pairs", "model_slew_rise_both_vus", "tr_slew_rise_both_vus", "V/us"),
+    ("slew, rising, one pair", "model_slew_rise_one_vus", "tr_slew_rise_one_vus", "V/us"),
+    ("slew, falling, both pairs", "model_slew_fall_both_vus", "tr_slew_fall_both_vus", "V/us"),
+    ("slew, falling, one pair", "model_slew_fall_one_vus", "tr_slew_fall_one_vus", "V/us"),
+    ("VDD rejection at 1 Hz", "model_psrr_vdd_dc_db", "tr_psrr_vdd_dc_db", "dB"),
+    ("VDD rejection at 100 kHz", "model_psrr_vdd_100k_db", "tr_psrr_vdd_100k_db", "dB"),
+    ("VSS rejection at 1 Hz", "model_psrr_vss_dc_db", "tr_psrr_vss_dc_db", "dB"),
+    ("VSS rejection at 100 kHz", "model_psrr_vss_100k_db", "tr_psrr_vss_100k_db", "dB"),
+    ("trim step", "model_trim_step_mv", "tr_trim_step_mv", "mV"),
+    ("untrimmed offset sigma", "model_vos_sigma_mv", None, "mV"),
+    ("input noise, 1 Hz to 1 MHz", "model_noise_uvrms", None, "uV rms"),
+    ("input noise density at 1 kHz", "model_noise_1khz_nv", None, "nV/rtHz"),
+    ("input noise density at 100 kHz", "model_noise_100khz_nv", None, "nV/rtHz"),
+)
+
+
+class SheetError(Exception):
+    """An input that can't be read as the datasheet's tables need."""
+
+
+def span(figures_at):
+    """(min, typ, max, note) of one row: over the corners, or over the samples where there are several."""
+    at_tt = [(where, value) for where, (value, _) in figures_at.items() if rt.at_corner(where, "tt")]
+    corners = {corner: [value for where, (value, _) in figures_at.items() if rt.at_corner(where, corner)]
+               for corner in rt.CORNERS}
+    present = {corner: found for corner, found in corners.items() if found}
+    if not present:
+        raise SheetError("no figure at any corner")
+    if len(present) == 1:
+        (corner, found), = present.items()
+        if len(found) == 1:
+            return None, found[0], None, f"{corner} only"
+        return min(found), sorted(found)[len(found) // 2], max(found), f"{len(found)} samples at {corner}, typ the median"
+    if any(len(found) > 1 for found in present.values()):
+        raise SheetError("samples at more than one corner")
+    numbers = [found[0] for found in present.values()]
+    typ = at_tt[0][1] if at_tt else None
+    note = "" if len(present) == len(rt.CORNERS) else f"{len(present)} corners"
+    return min(numbers), typ, max(numbers), note
+
+
+def number(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def characteristics(rows, figures, netlists, stretch):
+    """The first table's Markdown lines."""
+    lines = ["| parameter | min | typ | max | unit | from | note |", "|---|---|---|---|---|---|---|"]
+    for name, _ in rows:
+        if name in stretch:
+            continue
+        at = figures.get(name)
+        if not at:
+            raise SheetError(f"row {name} has no figure in values.csv")
+        try:
+            low, typ, high, note = span(at)
+        except SheetError as error:
+            raise SheetError(f"row {name}: {error}") from None
+        unit = next(iter(at.values()))[1]
+        source = "model against the extracted core" if name == "model_settling" else \
+            {"extracted core": "extracted core", "schematic parts": "schematic parts", "no core": "schematic",
+             "schematic": "schematic"}[netlists[name]]
+        lines.append(f"| {name} | {number(low)} | {number(typ)} | {number(high)} | {unit} | {source} | {note} |")
+    return lines
+
+
+def printout(text, path):
+    """{name: value} of a bench printout's 'name = number' lines; a garbled one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SheetError(f"{path}: garbled line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SheetError(f"{path}: {match[1]} is not finite")
+        found[match[1]] = value
+    return found
+
+
+def model_table(folder):
+    """The second table's Markdown lines: each model figure and the transistors' own at each corner."""
+    printed = {}
+    for corner in rt.CORNERS:
+        path = pathlib.Path(folder) / "model" / corner / "command.log"
+        if not path.is_file():
+            raise SheetError(f"{path} does not exist")
+        printed[corner] = printout(path.read_text(), path)
+    lines = ["| figure | unit | " + " | ".join(rt.CORNERS) + " |", "|---|---|" + "---|" * len(rt.CORNERS)]
+    for label, model, transistors, unit in MODEL_FIGURES:
+        cells = []
+        for corner in rt.CORNERS:
+            got = printed[corner]
+            for name in (model, transistors):
+                if name and name not in got:
+                    raise SheetError(f"the model bench printed no {name} at {corner}")
+            cells.append(f"{got[model]:.4g}" + (f" / {got[transistors]:.4g}" if transistors else ""))
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(folder, commit, date):
+    folder = pathlib.Path(folder)
+    try:
+        parsed = rt.configs(".")
+        stretch = {spec["name"] for data in parsed for spec in data.get("spec", []) if spec.get("stretch")}
+        rows = rt.rows_of_config(".")
+        figures = rt.values((folder / "values.csv").read_text())
+        first = characteristics(rows, figures, rt.netlists_of_rows("."), stretch)
+        second = model_table(folder)
+    except (SheetError, rt.TableError, OSError, KeyError) as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    print(f"<!-- generated by doc/datasheet_table.py from the sign-off run of commit {commit}, {date} -->")
+    print("\n".join(first))
+    print()
+    print(f"<!-- generated by doc/datasheet_table.py from the model bench of the same run: model / transistors -->")
+    print("\n".join(second))
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))

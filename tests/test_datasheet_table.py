@@ -1,0 +1,50 @@
+"""The datasheet's characteristics table: spans over corners and samples, the model's printout."""
+
+import importlib.util
+import pathlib
+
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+spec = importlib.util.spec_from_file_location("datasheet_table", HERE.parent / "doc" / "datasheet_table.py")
+sheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(sheet)
+
+
+def test_span_over_corners_in_both_orders():
+    a = {"tt": (1.4, "us"), "ss_cold": (2.2, "us"), "ss_hot": (2.0, "us"), "ff_cold": (1.0, "us"), "ff_hot": (0.9, "us")}
+    assert sheet.span(a) == (0.9, 1.4, 2.2, "")
+    b = {"tt": (1.4, "us"), "ss_cold": (0.9, "us"), "ss_hot": (2.0, "us"), "ff_cold": (1.0, "us"), "ff_hot": (2.2, "us")}
+    assert sheet.span(b) == (0.9, 1.4, 2.2, "")
+
+
+def test_span_of_samples_and_of_one_corner():
+    samples = {f"tt sample {k}": (float(v), "mV") for k, v in enumerate([-0.2, 0.1, 0.05])}
+    assert sheet.span(samples) == (-0.2, 0.05, 0.1, "3 samples at tt, typ the median")
+    assert sheet.span({"tt": (29.8, "uA")}) == (None, 29.8, None, "tt only")
+    with pytest.raises(sheet.SheetError):
+        sheet.span({})
+    with pytest.raises(sheet.SheetError, match="more than one corner"):
+        sheet.span({"tt sample 1": (1.0, "V"), "tt sample 2": (2.0, "V"), "ss_cold": (3.0, "V")})
+
+
+def test_printout_reader():
+    assert sheet.printout("a = 1.5\nb = -2e-3\nnot a figure\n", "x") == {"a": 1.5, "b": -2e-3}
+    with pytest.raises(sheet.SheetError, match="garbled"):
+        sheet.printout("a = 1.5x\n", "x")
+    with pytest.raises(sheet.SheetError, match="not finite"):
+        sheet.printout("a = nan\n", "x")
+
+
+def test_model_table_needs_every_corner(tmp_path):
+    with pytest.raises(sheet.SheetError, match="does not exist"):
+        sheet.model_table(tmp_path)
+    lines = "\n".join(f"{name} = 1.0" for _, m, t, _ in sheet.MODEL_FIGURES for name in (m, t) if name)
+    for corner in sheet.rt.CORNERS:
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text(lines)
+    table = sheet.model_table(tmp_path)
+    assert len(table) == 2 + len(sheet.MODEL_FIGURES)
+    (tmp_path / "model" / "ff_hot" / "command.log").write_text("model_t_settle_us = 1.0\n")
+    with pytest.raises(sheet.SheetError, match="printed no"):
+        sheet.model_table(tmp_path)
