@@ -13,13 +13,16 @@ Steps:
    capacitors  the two Miller capacitors of the drawn core alone, by their drawn sizes
    pairs       the input stage on its schematic parts, by device name: each pair's tail
                current, gm and degeneration at five input levels, the mirrors' gm, the DAC's
-               bit currents; the tails' currents while fully steered (both edges)
+               bit currents
+   steering_*  the same parts fully steered as in each edge of the step, INN ramped slowly
+               and at 3 V/us: the tails, the pairs' output currents, the tail nodes
    open_loop   the whole IP, loop broken at INN: gain from INP, VDD and VSS at five levels
    follower    the whole IP: power-up walk through the levels and codes, supply rejection at
                1.5 V, .noise
    step        the settling row's step on transistors
-2. the model (model/equations.py): settling of both edges, slew, supply rejection, offset
-   (Pelgrom from the drawn core's device areas, then the trim's quantisation), noise.
+2. the model (model/equations.py): settling of both edges (slew with the tail nodes' share
+   and their kick at the edge, then the two-pole loop), supply rejection, offset (Pelgrom from
+   the drawn core's device areas, then the trim's quantisation), noise.
 3. checks: every operating point agrees with its power-up walk (bias within 1%, OUT within
    0.1 mV); the poly resistors make noise in .noise.
 4. prints 'name = value': model_* (the model), tr_* (the transistors), and settle_err_pct,
@@ -53,7 +56,6 @@ NOISE_BAND = (1.0, 1e6)        # Hz: the noise is integrated over this band (a D
 SWEEP_BAND = (1.0, 10e6)       # Hz: the .noise analysis's span
 AGREE_BIAS = 0.01              # operating point against the power-up walk: bias within 1%
 AGREE_OUT_V = 0.1e-3           # ... and OUT within 0.1 mV
-STEER_FROM = 12e-6             # steering tables start once the supply is up and INN is at 0.25 V
 ODE_STEP = 1e-9                # the model's time step
 ODE_SPAN = 10e-6               # the model's record of each edge
 # the kit's mismatch coefficients (models_global.spice: sw_mm_vth0_..._g5v0d10v5 in V um per
@@ -230,8 +232,8 @@ def kit_coefficients(pdk_root):
 
 # ---- block results ------------------------------------------------------------------------
 
-def read_pairs(text, folder, levels_in=decks.LEVELS, steering=True):
-    """Per level: tails, each pair's Gm (degenerated), mirrors' gm, degeneration voltages; DAC; walk; steering."""
+def read_pairs(text, levels_in=decks.LEVELS):
+    """Per level: tails, each pair's Gm (degenerated), mirrors' gm, degeneration voltages; the DAC; the walk."""
     levels = []
     for k, level in enumerate(levels_in):
         get = {name: value(text, f"{name}{k}", "pairs") for name in
@@ -244,12 +246,7 @@ def read_pairs(text, folder, levels_in=decks.LEVELS, steering=True):
     dac = [(value(text, f"dacl{b}", "pairs"), value(text, f"dacr{b}", "pairs")) for b in range(6)]
     walk = [{"out": value(text, f"wout{k}", "pairs"), "rbs": value(text, f"wrbs{k}", "pairs")}
             for k in range(len(levels_in))]
-    steer = {}
-    for tag in ("rise", "fall") if steering else ():
-        data = table(folder / f"steer_{tag}.txt", 6)
-        keep = data[:, 0] >= STEER_FROM
-        steer[tag] = {"inn": data[keep, 1], "itn": np.abs(data[keep, 3]), "itp": np.abs(data[keep, 5])}
-    return levels, dac, walk, steer
+    return levels, dac, walk
 
 
 def read_loop(text, folder):
@@ -280,23 +277,123 @@ def check_walk(ops, walk, where, levels=decks.LEVELS):
 
 # ---- the model's predictions ----------------------------------------------------------------
 
-def slew_segments(steer, c_miller):
-    """Both edges' slew rates (both pairs, one pair) and crossing levels, from the steering tables.
+STEER_GRID = np.linspace(0.3, 2.7, 49)   # OUT levels at which the slew is tabled
+STEERED = 0.4                            # V from the edge's end level: the pairs fully steered beyond
 
-    Rising edge: INP high, INN = OUT rising from 0.25 V: both tails at the start (INN 0.25 V),
-    the N tail alone at the end (2.75 V), the P tail running out at the crossing.
-    Falling edge: INP low, OUT falling from 2.75 V: both at 2.75 V, the P tail alone at 0.25 V.
-    """
-    rise, fall = steer["rise"], steer["fall"]
-    out = {
-        "rise_both": eq.slew_rate(rise["itn"][0] + rise["itp"][0], c_miller),
-        "rise_one": eq.slew_rate(rise["itn"][-1], c_miller),
-        "rise_cross": eq.crossing_level(rise["inn"], rise["itp"], rise["itp"][0]),
-        "fall_both": eq.slew_rate(fall["itn"][-1] + fall["itp"][-1], c_miller),
-        "fall_one": eq.slew_rate(fall["itp"][0], c_miller),
-        "fall_cross": eq.crossing_level(fall["inn"], fall["itn"], fall["itn"][-1]),
-    }
+
+def read_steering(folder, edge):
+    """The steering run of one edge: its slow and fast ramps as arrays against INN, and its DC ends."""
+    data = table(folder / f"steer_{edge}.txt", 18)
+    t = data[:, 0]
+    cols = dict(zip(("inn", "tp", "tn", "itn", "itp", "imn1", "imn2", "imp1", "imp2"), data[:, 1::2].T))
+    _, stop = decks.steering_pwl(0.25, 2.75)
+    fast_end = decks.STEER_FAST_AT + 2.5 / decks.STEER_FAST_RATE
+    windows = {"slow": (t >= decks.STEER_SLOW[0] + 1e-6) & (t <= decks.STEER_SLOW[1]),
+               "fast": (t >= decks.STEER_FAST_AT) & (t <= fast_end)}
+    out = {}
+    for speed, keep in windows.items():
+        if keep.sum() < 20:
+            raise BenchError(f"steer_{edge}.txt: {keep.sum()} samples in the {speed} ramp")
+        one = {name: values[keep] for name, values in cols.items()}
+        one["t"] = t[keep]
+        one["i_slew"] = np.abs(one["imn1"] - one["imn2"]) + np.abs(one["imp1"] - one["imp2"])
+        out[speed] = one
+    # DC ends: before the slow ramp (INN at its start) and at its end (INN at its end)
+    before = (t > decks.STEER_SLOW[0] - 1e-6) & (t < decks.STEER_SLOW[0])
+    after = (t > decks.STEER_SLOW[1] - 0.5e-6) & (t <= decks.STEER_SLOW[1])
+    out["start"] = {name: float(np.mean(values[before])) for name, values in cols.items()}
+    out["end"] = {name: float(np.mean(values[after])) for name, values in cols.items()}
     return out
+
+
+def on_grid(inn, values):
+    """values against INN, interpolated at STEER_GRID (INN may run either way)."""
+    order = np.argsort(inn)
+    return np.interp(STEER_GRID, inn[order], values[order])
+
+
+def tail_node_capacitance(ramp, node, tail, drains, rate):
+    """A tail node's capacitance from the fast ramp, where the node follows INN: the net current
+    into it is I_tail - sum I_drain (tp, fed by the P tail) or sum I_drain - I_tail (tn, drained
+    by the N tail). The median over the samples where the node moves at half the ramp's rate or
+    faster."""
+    slope = np.gradient(ramp[node], ramp["t"])
+    moving = np.nonzero(np.abs(slope) > 0.5 * rate)[0]
+    if moving.size < 5:
+        raise BenchError(f"the tail node {node} does not follow the fast ramp")
+    net = ramp[tail] - sum(ramp[name] for name in drains)
+    if node == "tn":
+        net = -net
+    return float(np.median([eq.node_capacitance(net[k], slope[k]) for k in moving]))
+
+
+def slew_model(steer, c_miller, c_par):
+    """The slew of each edge: its rate against OUT, its two segments, and the tail-node kick.
+
+    SR(v) = (I_tn(v) + I_tp(v)) / (C_c + C_x(v) + C_par,node * I_tail(v) / I_tail,full)
+
+    I_tn + I_tp: the tails of the pairs, fully steered, on the slow ramp (as at DC): both at the
+    edge's start, one at its end; C_x: what the fast ramp at rate R loses of the pairs' output
+    currents |I_d1 - I_d2|, (I_out,slow - I_out,fast) / R, the schematic devices' capacitances on
+    the nodes that follow OUT, taken where the pairs are fully steered (held over the last 0.4 V
+    of the edge); C_par,node: the drawn wiring's capacitance on the tail node that follows OUT (tp
+    on the rising edge, tn on the falling one) while that pair conducts. Kick: at each edge the tail node of the pair that turns on jumps, and its charge
+    C_node * dV_node reaches the Miller capacitors: the integrator starts C_node dV / C_c ahead.
+    """
+    rate = decks.STEER_FAST_RATE
+    out = {}
+    c_tp = tail_node_capacitance(steer["rise"]["fast"], "tp", "itp", ("imp1", "imp2"), rate) + c_par["tp"]
+    c_tn = tail_node_capacitance(steer["fall"]["fast"], "tn", "itn", ("imn1", "imn2"), rate) + c_par["tn"]
+    out["c_tp"], out["c_tn"] = c_tp, c_tn
+    for edge, node_tail, par in (("rise", "itp", c_par["tp"]), ("fall", "itn", c_par["tn"])):
+        slow, fast = steer[edge]["slow"], steer[edge]["fast"]
+        i_0 = on_grid(slow["inn"], slow["i_slew"])
+        i_r = on_grid(fast["inn"], fast["i_slew"])
+        c_x = np.maximum(0.0, (i_0 - i_r) / rate)
+        # fully steered: more than STEERED from the edge's end level
+        end = STEER_GRID[-1] if edge == "rise" else STEER_GRID[0]
+        held = np.abs(STEER_GRID - end) < STEERED
+        c_x[held] = c_x[~held][-1] if edge == "rise" else c_x[~held][0]
+        tails = on_grid(slow["inn"], slow["itn"] + slow["itp"])
+        share = on_grid(slow["inn"], slow[node_tail]) / np.max(slow[node_tail])
+        out[f"{edge}_sr"] = eq.slew_rate(tails, c_miller, c_x + par * share)
+        # the two segments: both pairs at the edge's start, one at its end; the crossing where the
+        # pair that runs out (P rising, N falling) is at half its tail
+        ends = (0, -1) if edge == "rise" else (-1, 0)
+        out[f"{edge}_both"], out[f"{edge}_one"] = out[f"{edge}_sr"][ends[0]], out[f"{edge}_sr"][ends[1]]
+        tail = on_grid(slow["inn"], slow[node_tail])
+        out[f"{edge}_cross"] = eq.crossing_level(STEER_GRID, tail, np.max(tail))
+        out[f"{edge}_cx_pf"] = float(np.max(c_x)) * 1e12
+    # kicks: the falling edge turns the P pair on (tp from its level at 2.75 V, balanced, to its level
+    # with INP at 0.25 V); the rising edge turns the N pair on (tn from its level at 0.25 V to INP's 2.75 V)
+    d_tp = steer["rise"]["end"]["tp"] - steer["fall"]["start"]["tp"]
+    d_tn = steer["rise"]["start"]["tn"] - steer["fall"]["end"]["tn"]
+    if d_tp <= 0 or d_tn <= 0:
+        raise BenchError(f"the tail nodes do not jump as the pairs turn on (tp {d_tp:.3g} V, tn {d_tn:.3g} V)")
+    out["fall_kick"] = eq.tail_node_kick(c_tp, d_tp, c_miller)
+    out["rise_kick"] = eq.tail_node_kick(c_tn, d_tn, c_miller)
+    return out
+
+
+def tail_node_wiring(found_caps):
+    """The drawn wiring's capacitance on tp and tn (the extracted netlist's capacitors), less the part to INN and INP."""
+    out = {}
+    for node, net in (("tp", "xin_tp"), ("tn", "xin_tn")):
+        out[node] = sum(c for a, b, c in found_caps if net in (a, b) and not {a, b} & {"inn", "inp"})
+    return out
+
+
+def capacitors_of(lines):
+    """[(net, net, farads)] of the C lines of a subcircuit."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][:1].lower() == "c" and len(words) >= 4:
+            try:
+                found.append((words[1].lower(), words[2].lower(), float(words[3])))
+            except ValueError:
+                raise BenchError(f"capacitor line with no value: {line.strip()!r}") from None
+    return found
 
 
 def loop_figures(loops):
@@ -318,17 +415,13 @@ def predict_settling(slew, loop):
     f_u = np.array([one["f_u"] for one in loop])
     f_2 = np.array([one["f_2"] for one in loop])
 
-    def at(values):
-        return lambda v: float(np.interp(v, levels, values))
+    def at(grid, values):
+        return lambda v: float(np.interp(v, grid, values))
 
     times = {}
     for edge, (start, end) in (("rise", (0.25, 2.75)), ("fall", (2.75, 0.25))):
-        both, one, cross = slew[f"{edge}_both"], slew[f"{edge}_one"], slew[f"{edge}_cross"]
-        if edge == "rise":
-            rate = lambda v, b=both, o=one, x=cross: eq.two_segment_slew(v, x, b, o)
-        else:
-            rate = lambda v, b=both, o=one, x=cross: eq.two_segment_slew(-v, -x, b, o)
-        t, v = eq.follower_step(start, end, decks.EDGE, at(f_u), at(f_2), rate, ODE_SPAN, ODE_STEP)
+        t, v = eq.follower_step(start, end, decks.EDGE, at(levels, f_u), at(levels, f_2),
+                                at(STEER_GRID, slew[f"{edge}_sr"]), ODE_SPAN, ODE_STEP, kick=slew[f"{edge}_kick"])
         times[edge] = eq.settling_time(t, v, end, BAND_MV * 1e-3, decks.EDGE / 2)
     return times["rise"], times["fall"]
 
@@ -468,8 +561,12 @@ def figures(header, netlist, folder, vdd, temp_c):
     c_miller = sum(value(caps, f"cmim{k}", "capacitors") for k in range(2))
 
     pairs_text = run(folder, "pairs", decks.pairs(header, netlist, upper, vdd, ROOT / INPUT_STAGE, ROOT / OUTPUT_STAGE))
-    run(folder, "steering", decks.steering(header, netlist, upper, vdd, ROOT / INPUT_STAGE, ROOT / OUTPUT_STAGE))
-    levels, dac, pairs_walk, steer = read_pairs(pairs_text, folder)
+    steer = {}
+    for edge in ("rise", "fall"):
+        run(folder, f"steering_{edge}", decks.steering(header, netlist, upper, vdd, ROOT / INPUT_STAGE,
+                                                       ROOT / OUTPUT_STAGE, edge))
+        steer[edge] = read_steering(folder, edge)
+    levels, dac, pairs_walk = read_pairs(pairs_text)
     loop_text = run(folder, "open_loop", decks.open_loop(header, netlist, upper, vdd))
     loop_ops, loops = read_loop(loop_text, folder)
     follower_text = run(folder, "follower", decks.follower(header, netlist, upper, vdd, SWEEP_BAND))
@@ -494,7 +591,7 @@ def figures(header, netlist, folder, vdd, temp_c):
         out[f"itail_p_ua_{tag}"] = one["tp"] * 1e6
 
     # slew and settling
-    slew = slew_segments(steer, c_miller)
+    slew = slew_model(steer, c_miller, tail_node_wiring(capacitors_of(subckt_lines(text, "ed_core"))))
     loop = loop_figures(loops)
     for one, level in zip(loop, decks.LEVELS):
         tag = f"{level:g}".replace(".", "p")
@@ -507,6 +604,12 @@ def figures(header, netlist, folder, vdd, temp_c):
         out[f"model_slew_{name}_vus"] = slew[name] / 1e6
     out["model_cross_rise_v"] = slew["rise_cross"]
     out["model_cross_fall_v"] = slew["fall_cross"]
+    out["model_c_tp_pf"] = slew["c_tp"] * 1e12
+    out["model_c_tn_pf"] = slew["c_tn"] * 1e12
+    out["model_cx_rise_pf"] = slew["rise_cx_pf"]
+    out["model_cx_fall_pf"] = slew["fall_cx_pf"]
+    out["model_kick_rise_v"] = slew["rise_kick"]
+    out["model_kick_fall_v"] = slew["fall_kick"]
     rise, fall = predict_settling(slew, loop)
     step = transistor_step(folder)
     for name in ("rise_both", "rise_one", "fall_both", "fall_one"):

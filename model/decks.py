@@ -152,24 +152,41 @@ def pairs(header, netlist, upper, vdd, input_stage, output_stage, levels=LEVELS)
     return "\n".join(lines) + "\n"
 
 
-def steering(header, netlist, upper, vdd, input_stage, output_stage):
-    """The input stage's tails while fully steered, as in each edge of the settling step.
+STEER_SLOW = (10e-6, 60e-6)     # the slow ramp of INN: 0.05 V/us, its tail nodes' current under 1% of a tail
+STEER_FAST_AT = 75e-6           # the fast ramp, after INN is back at its start for 5 us
+STEER_FAST_RATE = 3e6           # V/s: near the buffer's slew rates (2 to 8 V/us over the corners)
 
-    INP held at 2.75 V (rising edge), then at 0.25 V (falling edge); INN apart from OUT, driven
-    0.25 V until 10 us, then ramped to 2.75 V over 50 us (0.05 V/us: the tail nodes' charging
-    current is under 1% of a tail's); each tail's current written against INN to steer_rise.txt
-    and steer_fall.txt. Schematic parts, read by device name.
+
+def steering_pwl(start, end):
+    """INN: start until the slow ramp, to end over 50 us, back to start in 10 us, the fast ramp at 3 V/us."""
+    fast_end = STEER_FAST_AT + abs(end - start) / STEER_FAST_RATE
+    points = [(0, start), (STEER_SLOW[0], start), (STEER_SLOW[1], end), (STEER_SLOW[1] + 10e-6, start),
+              (STEER_FAST_AT, start), (fast_end, end), (fast_end + 2e-6, end)]
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points), fast_end + 2e-6
+
+
+def steering(header, netlist, upper, vdd, input_stage, output_stage, edge):
+    """The input stage while fully steered, as in one edge of the settling step.
+
+    Rising edge: INP held at 2.75 V, INN (apart from OUT) ramped 0.25 -> 2.75 V; falling edge:
+    INP at 0.25 V, INN ramped 2.75 -> 0.25 V. Each ramp twice: slowly (0.05 V/us, the tails'
+    currents as at DC) and at 3 V/us (as while slewing, the tail nodes' capacitances charging).
+    Written to steer_EDGE.txt against time: INN, the tail nodes tp and tn, each tail's current,
+    and the drain current of each pair device. Schematic parts, read by device name.
     """
     n, p = "msky130_fd_pr__nfet_g5v0d10v5", "msky130_fd_pr__pfet_g5v0d10v5"
     tails = [f"@m.xin.xmnt{j}.{n}[id]" for j in (1, 2, 3)] + [f"@m.xin.xmpt{j}.{p}[id]" for j in (1, 2, 3)]
-    lines = head("model block: the input tails while fully steered", header, netlist, upper) + [
+    pair = [f"@m.xin.xmn1.{n}[id]", f"@m.xin.xmn2.{n}[id]", f"@m.xin.xmp1.{p}[id]", f"@m.xin.xmp2.{p}[id]"]
+    level, (start, end) = {"rise": (2.75, (0.25, 2.75)), "fall": (0.25, (2.75, 0.25))}[edge]
+    ramp, stop = steering_pwl(start, end)
+    lines = head(f"model block: the input stage fully steered, {edge} edge", header, netlist, upper) + [
         f'.include "{input_stage}"',
         f'.include "{output_stage}"',
         *supplies(vdd),
         *pins(vdd),
-        "Vin in0 0 dc 2.75",
+        f"Vin in0 0 dc {level:g}",
         "Rin in0 INP 5k",
-        "Vinn INN 0 pwl(0 0.25 10u 0.25 60u 2.75)",
+        f"Vinn INN 0 pwl({ramp})",
         "xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias",
         "xin VDD VSS INP INN pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input",
         "xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output",
@@ -177,14 +194,16 @@ def steering(header, netlist, upper, vdd, input_stage, output_stage):
         *load(),
         ".control",
         "set num_threads=1",
-        "save v(inn) " + " ".join(tails),
+        "save v(inn) v(xin.tp) v(xin.tn) " + " ".join(tails + pair),
+        f"tran 10n {stop:.6g} 0 10n uic",
+        "let itn = " + " + ".join(tails[:3]),
+        "let itp = abs(" + " + ".join(tails[3:]) + ")",
+        f"let imn1 = abs({pair[0]})", f"let imn2 = abs({pair[1]})",
+        f"let imp1 = abs({pair[2]})", f"let imp2 = abs({pair[3]})",
+        f"wrdata steer_{edge}.txt v(inn) v(xin.tp) v(xin.tn) itn itp imn1 imn2 imp1 imp2",
+        ".endc",
+        ".end",
     ]
-    for tag, level in (("rise", 2.75), ("fall", 0.25)):
-        lines += [f"alter vin dc = {level:g}", "tran 50n 60u 0 50n uic",
-                  "let itn = " + " + ".join(tails[:3]),
-                  "let itp = abs(" + " + ".join(tails[3:]) + ")",
-                  f"wrdata steer_{tag}.txt v(inn) itn itp", "destroy all"]
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -108,14 +108,34 @@ def trimmed_offset_sigma(step):
 
 # ---- slew ---------------------------------------------------------------------------
 
-def slew_rate(i_slew, c_miller):
-    """Slew rate of one segment: SR = I_slew / C_c (V/s).
+def slew_rate(i_slew, c_miller, c_moving=0.0):
+    """Slew rate: SR = I_slew / (C_c + C_moving) (V/s), elementwise on arrays.
 
-    I_slew is the sum of the tail currents of the pairs on in that segment, C_c the two
-    Miller capacitors together: each pair's whole tail reaches the Miller nodes while it
-    is fully steered.
+    I_slew is the sum of the tail currents of the pairs on (fully steered: each whole tail
+    reaches the summing nodes), C_c the two Miller capacitors together, and C_moving the
+    capacitance of the nodes that follow OUT while it slews (a pair's tail node, its off
+    device's gate), which takes its share of the tails.
     """
-    return positive("slew current", i_slew) / positive("Miller capacitance", c_miller)
+    i_slew = np.asarray(i_slew, dtype=float)
+    c_moving = np.asarray(c_moving, dtype=float)
+    if not (np.all(np.isfinite(i_slew)) and np.all(np.isfinite(c_moving))) or np.any(i_slew < 0) or np.any(c_moving < 0):
+        raise ModelError("slew currents and moving capacitances must be finite and not negative")
+    rate = i_slew / (positive("Miller capacitance", c_miller) + c_moving)
+    return float(rate) if rate.ndim == 0 else rate
+
+
+def node_capacitance(i_net, slope):
+    """A node's capacitance from the net current into it while it moves: C = I_net / (dV/dt)."""
+    return finite("net current", i_net) / positive("slope", abs(finite("slope", slope))) * math.copysign(1, slope)
+
+
+def tail_node_kick(c_node, dv_node, c_miller):
+    """Head start of the slew at an edge: dV = C_node * dV_node / C_c.
+
+    The pair that the edge turns on moves its tail node by dV_node at once; that node's charge
+    runs through the pair into the summing node and the Miller capacitors.
+    """
+    return positive("node capacitance", c_node) * abs(finite("node step", dv_node)) / positive("Miller capacitance", c_miller)
 
 
 def crossing_level(levels, current, full):
@@ -139,16 +159,6 @@ def crossing_level(levels, current, full):
     k = changes[0]
     x0, x1, y0, y1 = levels[k], levels[k + 1], current[k], current[k + 1]
     return float(x0 + (half - y0) * (x1 - x0) / (y1 - y0))
-
-
-def two_segment_slew(level, crossing, sr_before, sr_after):
-    """The slew rate at an OUT level: sr_before until OUT passes crossing, sr_after beyond.
-
-    Rising edge: both pairs (sr_before) until the P pair's tail runs out at crossing, the N pair
-    alone after it; falling edge: both until the N pair's crossing, the P pair alone below it.
-    The caller orders the levels: 'beyond' is the direction the edge moves.
-    """
-    return sr_before if level < crossing else sr_after
 
 
 # ---- small signal ---------------------------------------------------------------------
@@ -202,7 +212,7 @@ def gm_from_unity_gain(f_u, c_miller):
 
 # ---- settling -----------------------------------------------------------------------
 
-def follower_step(v_start, v_end, edge, f_u, f_2, slew, t_stop, dt):
+def follower_step(v_start, v_end, edge, f_u, f_2, slew, t_stop, dt, kick=0.0):
     """OUT of the follower for an input edge, slew-limited, then linear with two poles.
 
     The loop T(s) = w_u / s * 1 / (1 + s / w_2) in state form, with the integrator's rate
@@ -213,7 +223,9 @@ def follower_step(v_start, v_end, edge, f_u, f_2, slew, t_stop, dt):
         dv_out/dt = w_2(v_out) * (v1 - v_out)
 
     v_in ramps from v_start to v_end over `edge` seconds from t = 0. f_u, f_2 and slew are
-    callables of the OUT level (Hz, Hz, V/s): the loop's figures at the level OUT is at.
+    callables of the OUT level (Hz, Hz, V/s): the loop's figures at the level OUT is at. kick
+    (V, toward v_end) starts the integrator ahead: a charge that the edge itself puts on the
+    Miller capacitors, Q / C_c.
     Returns (t, v_out) sampled every dt (classic fourth-order Runge-Kutta); a step too long for
     the fastest rate (w_u dt or w_2 dt over 0.5) is an error, not a wrong answer.
     """
@@ -234,7 +246,8 @@ def follower_step(v_start, v_end, edge, f_u, f_2, slew, t_stop, dt):
 
     t = np.empty(steps + 1)
     out = np.empty(steps + 1)
-    v1 = vo = float(v_start)
+    vo = float(v_start)
+    v1 = vo + math.copysign(finite("kick", kick), rise)
     t[0], out[0] = 0.0, vo
     for k in range(steps):
         now = k * dt

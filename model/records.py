@@ -43,7 +43,7 @@ def records(header, netlist, folder, vdd, temp_c):
 
     pairs_text = bench.run(folder, "pairs", decks.pairs(header, netlist, upper, vdd, bench.ROOT / bench.INPUT_STAGE,
                                                        bench.ROOT / bench.OUTPUT_STAGE, RECORD_LEVELS))
-    levels, dac, walk, _ = bench.read_pairs(pairs_text, folder, RECORD_LEVELS, steering=False)
+    levels, dac, walk = bench.read_pairs(pairs_text, RECORD_LEVELS)
     worst_bias, worst_out = bench.check_walk([{"out": one["out"], "rbs": one["rbs"]} for one in levels], walk,
                                              "pairs (schematic input stage)", RECORD_LEVELS)
     loop_text = bench.run(folder, "open_loop", decks.open_loop(header, netlist, upper, vdd))

@@ -44,9 +44,17 @@ def test_a_step_too_long_fails():
         eq.follower_step(0.25, 2.75, 1e-12, lambda v: 1e6, lambda v: 1e12, lambda v: 1e12, 1e-6, 0.5e-9)
 
 
-def test_two_segment_slew_picks_the_segment_by_level():
-    assert eq.two_segment_slew(1.0, 2.0, 4e6, 2e6) == 4e6
-    assert eq.two_segment_slew(2.5, 2.0, 4e6, 2e6) == 2e6
+def test_kick_starts_the_edge_ahead():
+    # a kick of 1 V on a 2.5 V step slewing at 2 V/us saves about 0.5 us
+    args = (0.25, 2.75, 1e-12, lambda v: 1e6, lambda v: 100e6, lambda v: 2e6, 4e-6, 0.5e-9)
+    plain = eq.settling_time(*eq.follower_step(*args), 2.75, 1e-3, 0.0)
+    ahead = eq.settling_time(*eq.follower_step(*args, kick=1.0), 2.75, 1e-3, 0.0)
+    assert plain - ahead == pytest.approx(0.5e-6, rel=0.05)
+    # the same on a falling edge: the kick goes toward the end level
+    down = (2.75, 0.25) + args[2:]
+    assert eq.settling_time(*eq.follower_step(*down, kick=1.0), 0.25, 1e-3, 0.0) == pytest.approx(ahead, rel=0.01)
+    assert eq.tail_node_kick(0.5e-12, 2.0, 1.0e-12) == pytest.approx(1.0)
+    assert eq.tail_node_kick(0.5e-12, -2.0, 1.0e-12) == pytest.approx(1.0)
 
 
 def test_settling_time_of_a_known_record_and_its_faults():
@@ -112,6 +120,14 @@ def test_gm_from_unity_gain():
 
 def test_slew_rate_and_crossing():
     assert eq.slew_rate(3e-6, 1.5e-12) == pytest.approx(2e6)
+    assert eq.slew_rate(3e-6, 1.0e-12, 0.5e-12) == pytest.approx(2e6)
+    assert list(eq.slew_rate([3e-6, 1.5e-6], 1.5e-12)) == pytest.approx([2e6, 1e6])
+    with pytest.raises(eq.ModelError):
+        eq.slew_rate(-1e-6, 1e-12)
+    assert eq.node_capacitance(1e-6, 2e6) == pytest.approx(0.5e-12)
+    assert eq.node_capacitance(-1e-6, -2e6) == pytest.approx(0.5e-12)
+    with pytest.raises(eq.ModelError):
+        eq.node_capacitance(1e-6, 0.0)
     levels = np.array([0.25, 1.0, 2.0, 2.75])
     falling = np.array([3e-6, 3e-6, 1e-6, 0.0])      # a tail running out as the level rises
     assert eq.crossing_level(levels, falling, 3e-6) == pytest.approx(1.75)
@@ -237,3 +253,17 @@ def test_walk_check_finds_the_worst_in_both_orders():
         bench.check_walk(ops, [{"out": 1.0002, "rbs": 1.0}, walk[1]], "test")
     with pytest.raises(bench.BenchError, match="bias"):
         bench.check_walk(ops, [{"out": 1.0, "rbs": 1.02}, walk[1]], "test")
+
+
+def test_tail_node_capacitance_of_both_nodes():
+    t = np.linspace(0, 1e-6, 101)
+    rate = 3e6
+    rising = {"t": t, "tp": 1 + rate * t, "itp": np.full(t.shape, 3e-6),
+              "imp1": np.full(t.shape, 1.0e-6), "imp2": np.full(t.shape, 0.5e-6)}
+    assert bench.tail_node_capacitance(rising, "tp", "itp", ("imp1", "imp2"), rate) == pytest.approx(0.5e-12)
+    falling = {"t": t, "tn": 2 - rate * t, "itn": np.full(t.shape, 3e-6),
+               "imn1": np.full(t.shape, 1.5e-6), "imn2": np.full(t.shape, 0.0)}
+    assert bench.tail_node_capacitance(falling, "tn", "itn", ("imn1", "imn2"), rate) == pytest.approx(0.5e-12)
+    still = dict(rising, tp=np.full(t.shape, 1.0))
+    with pytest.raises(bench.BenchError, match="does not follow"):
+        bench.tail_node_capacitance(still, "tp", "itp", ("imp1", "imp2"), rate)
