@@ -102,7 +102,7 @@ def test_slope_of_the_wrong_sign_fails():
 
 
 def test_slope_too_small_fails():
-    with pytest.raises(TrimError, match=r"under 0\.0825"):
+    with pytest.raises(TrimError, match=r"under 0\.1045 \(a quarter of the measured step 0\.418 mV\)"):
         procedure.trim(line(0.05, 40.3))
 
 
@@ -221,7 +221,7 @@ def test_deck_text():
         assert part in lines
     # dc values at the power-up conditions (code 32, INP 1.5 V), transients from 0 V
     assert "Vsup vsup 0 DC 3.3 PWL(0 0 1e-05 3.3)" in lines
-    assert "Vin vin 0 DC 1.5 PWL(0 0 1.2e-05 0 1.202e-05 1.5)" in lines
+    assert "Vin vin 0 DC 1.5 PWL(0 0 2e-08 1.5)" in lines
     assert "Vt5 t5s 0 DC 3.3 PWL(0 0 1e-05 3.3)" in lines
     assert "Vt0 t0s 0 DC 0 PWL(0 0 1e-05 0)" in lines
     for path in ("/h.spice", "/n.spice", "/u.spice"):
@@ -335,28 +335,131 @@ def test_bench_point_garbled_answer_fails():
 
 
 def test_bench_power_up_reads_the_transient():
-    session = Recorder(case("tran_meas.txt"))
+    session = Recorder(case("trim_power_up.txt"))
     found = OffsetBench(session, 3.3).power_up()
-    assert abs(found.vos_mv - (-1.008104)) < 1e-12
-    assert (found.vout_v, found.bias_a) == (1.498992, 2.667654e-05)
-    assert "tran 1e-07 3e-05 0 uic" in session.commands
+    assert len(found) == 1
+    assert abs(found[0].vos_mv - 0.1901892) < 1e-12
+    assert (found[0].vout_v, found[0].bias_a) == (1.500190, 2.661202e-05)
+    assert session.commands[:7] == ["alter @vt5[pwl] = [ 0 0 1e-05 3.3 ]", "alter @vt4[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vt3[pwl] = [ 0 0 1e-05 0 ]", "alter @vt2[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vt1[pwl] = [ 0 0 1e-05 0 ]", "alter @vt0[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vin[pwl] = [ 0 0 2e-08 1.5 ]"]
+    assert "tran 1e-07 2e-05 0 uic" in session.commands
     assert "option temp=27" in session.commands
+    assert "meas tran bias_r1l1 avg ibias from=1.8e-05 to=2e-05" in session.commands
+
+
+# ---- the input walk and the transients that hold the operating points ----------------------
+
+def test_walk_of_one_level_is_the_power_up():
+    points, windows, stop = offset_bench.walk([1.5])
+    assert points == [(0.0, 0.0), (20e-9, 1.5)]
+    assert windows == [(pytest.approx(18e-6, abs=1e-15), 20e-6)]
+    assert stop == 20e-6
+
+
+def test_walk_of_four_levels():
+    points, windows, stop = offset_bench.walk([0.25, 0.75, 2.25, 2.75])
+    expected = [(0, 0), (0.02, 0.25), (20.1, 0.25), (20.12, 0.75), (28.2, 0.75), (28.22, 2.25),
+                (36.3, 2.25), (36.32, 2.75)]
+    assert [(round(time * 1e6, 6), volts) for time, volts in points] == expected
+    # each window: the level's last 2 us, ending one print step before the next edge
+    assert [(round(begin * 1e6, 6), round(end * 1e6, 6)) for begin, end in windows] == [
+        (18, 20), (26.1, 28.1), (34.2, 36.2), (42.3, 44.3)]
+    assert round(stop * 1e6, 6) == 44.3
+    assert offset_bench.text_of(points[:3]) == "0 0 2e-08 0.25 2.01e-05 0.25"
+
+
+def test_walk_without_levels_or_with_a_garbled_level_fails():
+    with pytest.raises(BenchError, match="at least one level"):
+        offset_bench.walk([])
+    for level in ("0.25", None, math.nan, math.inf, True):
+        with pytest.raises(BenchError, match="is not a voltage"):
+            offset_bench.walk([0.25, level])
+
+
+def test_bench_power_up_walks_the_input():
+    session = Recorder(case("trim_walk.txt"))
+    found = OffsetBench(session, 3.3).power_up(40, (0.25, 0.75, 2.25, 2.75))
+    assert [point.vout_v for point in found] == [0.2504007, 0.7502580, 2.250203, 2.750334]
+    assert [point.bias_a for point in found] == [2.381202e-05, 2.460228e-05, 2.565640e-05, 2.449770e-05]
+    assert abs(found[3].vos_mv - 0.3341170) < 1e-12
+    assert session.commands[:7] == ["alter @vt5[pwl] = [ 0 0 1e-05 3.3 ]", "alter @vt4[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vt3[pwl] = [ 0 0 1e-05 3.3 ]", "alter @vt2[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vt1[pwl] = [ 0 0 1e-05 0 ]", "alter @vt0[pwl] = [ 0 0 1e-05 0 ]",
+                                    "alter @vin[pwl] = [ 0 0 2e-08 0.25 2.01e-05 0.25 2.012e-05 0.75 "
+                                    "2.82e-05 0.75 2.822e-05 2.25 3.63e-05 2.25 3.632e-05 2.75 ]"]
+    assert "tran 1e-07 4.43e-05 0 uic" in session.commands
+    assert "meas tran vout_r1l2 avg v(out) from=2.61e-05 to=2.81e-05" in session.commands
+    assert "meas tran bias_r1l4 avg ibias from=4.23e-05 to=4.43e-05" in session.commands
+
+
+def test_bench_power_up_missing_or_garbled_level_fails():
+    levels = (0.25, 0.75, 2.25, 2.75)
+    with pytest.raises(BenchError, match=r"code 40, INP 0.25, 0.75, 2.25, 2.75 V, 27 C: .*no line 'vout_r1l3"):
+        OffsetBench(Recorder(case("trim_walk_missing.txt")), 3.3).power_up(40, levels)
+    with pytest.raises(BenchError, match="garbled ngspice line for bias_r1l2"):
+        OffsetBench(Recorder(case("trim_walk_garbled.txt")), 3.3).power_up(40, levels)
+    # one level more than the answer holds
+    with pytest.raises(BenchError, match="no line 'vos_r1l5"):
+        OffsetBench(Recorder(case("trim_walk.txt")), 3.3).power_up(40, levels + (1.5,))
+
+
+def test_bench_power_up_other_temperature_fails():
+    with pytest.raises(BenchError, match="asked for -40 C, ngspice simulated at 27 C"):
+        OffsetBench(Recorder(case("trim_power_up.txt")), 3.3).power_up(32, (1.5,), -40)
+
+
+def held(bias_pct=0.0, out_mv=0.0):
+    """A (transient, operating point) pair whose operating point is off by bias_pct and out_mv."""
+    return Point(0.0, 1.5, 26e-6), Point(0.0, 1.5 + out_mv / 1e3, 26e-6 * (1 + bias_pct / 100))
+
+
+def test_agreement_worst_of_both_orders_keeps_the_sign():
+    pairs = {"a": held(0.4, 0.05), "b": held(-0.6, -0.03), "c": held(0.1, 0.0)}
+    for order in (pairs, dict(reversed(pairs.items()))):
+        bias_pct, out_mv = offset_bench.agreement(order)
+        assert abs(bias_pct - (-0.6)) < 1e-9
+        assert abs(out_mv - 0.05) < 1e-9
+    bias_pct, out_mv = offset_bench.agreement({"a": held(-0.2, -0.08), "b": held(0.3, 0.02)})
+    assert abs(bias_pct - 0.3) < 1e-9 and abs(out_mv - (-0.08)) < 1e-9
+    bias_pct, out_mv = offset_bench.agreement({"b": held(0.3, 0.02), "a": held(-0.2, -0.08)})
+    assert abs(bias_pct - 0.3) < 1e-9 and abs(out_mv - (-0.08)) < 1e-9
+
+
+def test_agreement_fails_on_any_pair_and_names_it():
+    for bad in (held(1.2, 0.0), held(-1.2, 0.0)):
+        with pytest.raises(BenchError, match="^code 40, INP 2.75 V, 27 C: bias current: .*more than 1% apart"):
+            offset_bench.agreement({"code 40, INP 0.25 V, 27 C": held(0.5, 0.05), "code 40, INP 2.75 V, 27 C": bad})
+    for bad in (held(0.0, 0.15), held(0.0, -0.15)):
+        with pytest.raises(BenchError, match="^code 40, INP 1.5 V, -40 C: OUT: .*more than 0.1 mV apart"):
+            offset_bench.agreement({"code 40, INP 1.5 V, -40 C": bad, "code 40, INP 1.5 V, 85 C": held()})
+    with pytest.raises(BenchError, match="no operating point was held against a transient"):
+        offset_bench.agreement({})
 
 
 class LineBench:
     """A bench stand-in: vos = 0.43 (c - 33.2) + 0.2 (INP - 1.5 V) + 0.001 (T - 27 C) mV, a live 26 uA bias;
-    drift_mv is added to every operating point after the first (a mismatch draw that does not hold)."""
+    drift_mv is added to every operating point after the first (a mismatch draw that does not hold);
+    held = {(INP, T): (bias %, OUT mV)} by which a transient falls short of its operating point."""
 
-    def __init__(self, drift_mv=0.0):
+    def __init__(self, drift_mv=0.0, held=None):
         self.runs, self.least_bias_a, self.drift_mv = 0, 26e-6, drift_mv
+        self.held, self.transients = held or {}, []
 
     @staticmethod
     def vos(code, vinp, temp):
         return 0.43 * (code - 33.2) + 0.2 * (vinp - 1.5) + 0.001 * (temp - 27)
 
-    def power_up(self):
+    def power_up(self, code=32, levels=(1.5,), temp=27):
         self.runs += 1
-        return Point(self.vos(32, 1.5, 27), 1.5 + self.vos(32, 1.5, 27) / 1e3, 26e-6)
+        self.transients.append((code, tuple(levels), temp))
+        found = []
+        for vinp in levels:
+            bias_pct, out_mv = self.held.get((vinp, temp), (0.0, 0.0))
+            vos = self.vos(code, vinp, temp) - out_mv
+            found.append(Point(vos, vinp + vos / 1e3, 26e-6 * (1 - bias_pct / 100)))
+        return found
 
     def point(self, code, vinp=1.5, temp=27):
         self.runs += 1
@@ -368,16 +471,37 @@ class LineBench:
 
 
 def test_bench_figures_known_answers():
-    out = offset_bench.figures(LineBench())
+    bench = LineBench()
+    out = offset_bench.figures(bench)
     expected = {"code": 33, "vos_trim_mv": -0.086, "vos_untrim_mv": 0.43 * (31.5 - 33.2),
                 "trim_step_mv": 0.43, "trim_range_mv": 0.43 * 31.5, "ideal_code": 33.2,
                 "vos_trim_cm_mv": -0.086 - 0.25, "vos_trim_temp_mv": -0.086 - 0.067,
                 "vos_cm_2p75v_mv": -0.086 + 0.25, "vos_temp_85c_mv": -0.086 + 0.058,
                 "vos_code32_again_mv": 0.43 * (32 - 33.2), "residual_mv": -0.086, "clamped": 0,
-                "ibias_tran_ua": 26.0, "ibias_op_ua": 26.0, "vout_op_tran_mv": 0.0}
+                "ibias_tran_ua": 26.0, "ibias_op_ua": 26.0, "vout_op_tran_mv": 0.0,
+                "op_tran_points": 7, "ibias_op_tran_worst_pct": 0.0, "vout_op_tran_worst_mv": 0.0}
     for name, value in expected.items():
         assert abs(out[name] - value) < 1e-9, name
     assert not [name for name in out if "." in name]
+    # the walk and the two temperatures at the chosen code, after the power-up at code 32
+    assert bench.transients == [(32, (1.5,), 27), (33, (0.25, 0.75, 2.25, 2.75), 27), (33, (1.5,), -40),
+                                (33, (1.5,), 85)]
+
+
+def test_bench_figures_print_the_worst_transient_difference():
+    held = {(0.25, 27): (0.3, 0.02), (2.75, 27): (-0.5, -0.01), (1.5, -40): (0.2, -0.07), (1.5, 85): (0.1, 0.04)}
+    out = offset_bench.figures(LineBench(held=held))
+    # worst operating point against its transient: 1 / 1.005 - 1 = -0.4975% (2.75 V), -0.07 mV (-40 C)
+    assert abs(out["ibias_op_tran_worst_pct"] - 100 * (1 / (1 + 0.005) - 1)) < 1e-9
+    assert abs(out["vout_op_tran_worst_mv"] - (-0.07)) < 1e-9
+    assert out["op_tran_points"] == 7
+
+
+def test_bench_figures_fail_when_a_transient_disagrees():
+    with pytest.raises(BenchError, match=r"^code 33, INP 0.75 V, 27 C: OUT: .*more than 0.1 mV apart"):
+        offset_bench.figures(LineBench(held={(0.75, 27): (0.0, 0.12)}))
+    with pytest.raises(BenchError, match=r"^code 33, INP 1.5 V, 85 C: bias current: .*more than 1% apart"):
+        offset_bench.figures(LineBench(held={(1.5, 85): (1.5, 0.0)}))
 
 
 def test_bench_figures_fail_when_the_draw_does_not_hold():

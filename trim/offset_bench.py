@@ -17,8 +17,9 @@ vdd through 1 kohm; OUT loaded by 300 ohm + 50 pF and 10 kohm to the bench groun
 
 Order of the session:
 1. power-up transient from all nodes at 0 V (uic), code 32, VDD and the high trim pins
-   ramped in 10 us, INP stepped to 1.5 V at 12 us, 27 C; OUT, V(OUT) - V(INP) and the
-   bias current averaged over its last 2 us;
+   ramped in 10 us, INP at 1.5 V from the start (a 20 ns edge at 0 s, as in case a1 of the
+   start-up row), 27 C, 20 us long; OUT, V(OUT) - V(INP) and the bias current averaged over
+   its last 2 us;
 2. an operating point at the same conditions (each source's dc value is its final
    transient value); the bench fails unless the bias currents agree within 1% and OUT
    within 0.1 mV, so the operating point is the powered-up state, not the bias loop's
@@ -26,14 +27,20 @@ Order of the session:
 3. every other measurement an operating point, with the trim pins' and INP's dc values
    changed by alter and the temperature by option temp; each must report the
    temperature asked for and a live bias (bias current over BIAS_FLOOR_A);
-4. code 32 at 1.5 V and 27 C again at the end: the same offset shows that the mismatch
+4. the operating points at the chosen code away from 1.5 V and 27 C, each held against a
+   power-up transient within the same 1% and 0.1 mV: one at 27 C whose INP takes 0.25 V
+   as in 1, then walks 0.75, 2.25 and 2.75 V, 8 us a level (each level's last 2 us
+   averaged), and one each at -40 C and 85 C as in 1; the trim pins' and INP's waveforms
+   are changed by alter of their pwl vectors;
+5. code 32 at 1.5 V and 27 C again at the end: the same offset shows that the mismatch
    draw and the temperature held through the session.
 
-Offset = V(OUT) - V(INP). Bias current = VDD current less the load's, I(VDD) - V(OUT) / 10 kohm
-(the 300 ohm + 50 pF branch carries no DC).
+Offset = V(OUT) - V(INP). Bias current = the IP's VDD current less the load's,
+I(VDD) - V(OUT) / 10 kohm (the 300 ohm + 50 pF branch carries no current once OUT settles).
 """
 
 import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -51,10 +58,14 @@ POWER_UP_CODE = 32     # the specification's default code
 CM_INPUTS_V = (0.25, 0.75, 1.5, 2.25, 2.75)
 OTHER_TEMPS_C = (-40, 85)
 RAMP_S = 10e-6         # VDD and the high trim pins ramp from 0 in 10 us
-INPUT_AT_S = 12e-6     # INP steps from 0 to its level once the supply is up
 EDGE_S = 20e-9         # the input source's edge
-STOP_S = 30e-6         # power-up transient length: 18 us after the input step
-AVERAGE_S = 2e-6       # transient values are means over the last 2 us
+STOP_S = 20e-6         # power-up transient length: 10 us after the ramp
+# Each later level of the input walk: a 2.5 V step settles to 1 mV in under 2.3 us at every
+# corner (row settling). With these lengths every transient ended within 0.53 uV (OUT) and
+# 0.0004% (bias) of its operating point (offset bench at tt, ss_cold and ff_hot, the nominal
+# and 30 mismatch samples each, on commit f9ec17d's circuits).
+HOLD_S = 8e-6
+AVERAGE_S = 2e-6       # transient values are means over the last 2 us of a level
 STEP_S = 100e-9        # print step, and so ngspice's largest step
 LOAD_OHM = 10e3        # the DC load, subtracted from the VDD current to get the bias current
 BIAS_FLOOR_A = 5e-6    # less than this beside the load current: the bias has not started
@@ -122,7 +133,38 @@ def upper_levels(root, given):
 def pwl(level, start_s=0.0, edge_s=RAMP_S):
     """PWL points: 0 V until start_s, then to level in edge_s."""
     points = [(0.0, 0.0)] + [(start_s, 0.0)] * (start_s > 0) + [(start_s + edge_s, level)]
+    return text_of(points)
+
+
+def text_of(points):
+    """PWL points [(s, V)] as 'time volts ...'."""
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
+
+
+def walk(levels):
+    """INP's PWL points [(s, V)], the averaging window (from_s, to_s) of each level, and the stop time.
+
+    INP steps from 0 V at 0 s in EDGE_S to the first level and holds it until STOP_S (the
+    power-up's own timing); each next level follows one print step after the last window
+    and holds HOLD_S. Each level's window is its last AVERAGE_S, and the transient stops
+    at the end of the last.
+    """
+    if not levels:
+        raise BenchError("an input walk needs at least one level")
+    points, windows = [(0.0, 0.0)], []
+    step_at, level_end = 0.0, STOP_S
+    for level in levels:
+        if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise BenchError(f"input level {level!r} is not a voltage")
+        if windows:
+            points.append((step_at, points[-1][1]))
+        points.append((step_at + EDGE_S, level))
+        windows.append((level_end - AVERAGE_S, level_end))
+        # meas reaches the first time point at or after its window's end, up to one step later:
+        # the next edge waits that step, so no window takes in an edge
+        step_at = level_end + STEP_S
+        level_end = step_at + HOLD_S
+    return points, windows, windows[-1][1]
 
 
 def bit_levels(code, vdd):
@@ -149,8 +191,8 @@ def deck(header, netlist, upper, vdd):
         "Rsup vsup VDD 1",
         "Vgnd vgnd 0 0",
         "Rgnd vgnd VSS 1",
-        "* input: 20 ns edge behind 5 kohm, once the supply is up",
-        source("Vin", "vin", TRIM_INPUT_V, INPUT_AT_S, EDGE_S),
+        "* input: 20 ns edge behind 5 kohm, from the start",
+        source("Vin", "vin", TRIM_INPUT_V, 0.0, EDGE_S),
         "Rin vin INP 5k",
         "* enable tied high and the trim pins driven, each through 1 kohm",
         "Ren VDD EN 1k",
@@ -169,54 +211,76 @@ def deck(header, netlist, upper, vdd):
     return "\n".join(lines) + "\n"
 
 
-def check_agreement(tran, op):
+def check_agreement(tran, op, where=f"code {POWER_UP_CODE}, INP {TRIM_INPUT_V:g} V, {TRIM_TEMP_C} C"):
     """The operating point is the powered-up state: |dI/I_tran| <= 1% and |dV(OUT)| <= 0.1 mV."""
     if tran.bias_a <= 0:
-        raise BenchError(f"the power-up transient ends with a bias current of {tran.bias_a * 1e6:.4g} uA")
+        raise BenchError(f"{where}: the power-up transient ends with a bias current of {tran.bias_a * 1e6:.4g} uA")
     if abs(op.bias_a - tran.bias_a) > AGREE_BIAS * tran.bias_a:
-        raise BenchError(f"bias current: operating point {op.bias_a * 1e6:.4g} uA, power-up transient "
+        raise BenchError(f"{where}: bias current: operating point {op.bias_a * 1e6:.4g} uA, power-up transient "
                          f"{tran.bias_a * 1e6:.4g} uA, more than {AGREE_BIAS:.0%} apart")
     if abs(op.vout_v - tran.vout_v) > AGREE_OUT_V:
-        raise BenchError(f"OUT: operating point {op.vout_v:.6f} V, power-up transient {tran.vout_v:.6f} V, "
+        raise BenchError(f"{where}: OUT: operating point {op.vout_v:.6f} V, power-up transient {tran.vout_v:.6f} V, "
                          f"more than {AGREE_OUT_V * 1e3:g} mV apart")
 
 
+def agreement(pairs):
+    """Check every {where: (transient Point, operating Point)}; return the worst differences, signed.
+
+    bias: 100 (I_op - I_tran) / I_tran in %;  OUT: V_op - V_tran in mV;  each the value of
+    largest magnitude over all pairs (the first listed wins a tie).
+    """
+    if not pairs:
+        raise BenchError("no operating point was held against a transient")
+    for where, (tran, op) in pairs.items():
+        check_agreement(tran, op, where)
+    bias = {where: 100 * (op.bias_a - tran.bias_a) / tran.bias_a for where, (tran, op) in pairs.items()}
+    vout = {where: (op.vout_v - tran.vout_v) * 1e3 for where, (tran, op) in pairs.items()}
+    return procedure.worst_signed(bias), procedure.worst_signed(vout)
+
+
 class OffsetBench:
-    """One ngspice session on the bench: power_up() once, then point() or measure() as often as needed."""
+    """One ngspice session on the bench: power_up() first, then point(), measure() or power_up() as often as needed."""
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.runs = 0
         self.least_bias_a = float("inf")
 
-    def _read(self, text, tag, temp, where):
-        """The Point of one analysis's answer, with its temperature checked."""
+    def _read(self, text, tags, temp, where):
+        """The Points of one analysis's answer, one a tag, with its temperature checked."""
         try:
             simulated = parse_temperature(text)
             if abs(simulated - temp) > 1e-6:
                 raise BenchError(f"{where}: asked for {temp:g} C, ngspice simulated at {simulated:g} C")
-            return Point(parse_value(text, f"vos_{tag}") * 1e3, parse_value(text, f"vout_{tag}"),
-                         parse_value(text, f"bias_{tag}"))
+            return [Point(parse_value(text, f"vos_{tag}") * 1e3, parse_value(text, f"vout_{tag}"),
+                          parse_value(text, f"bias_{tag}")) for tag in tags]
         except SpiceError as error:
             raise BenchError(f"{where}: {error}") from None
 
-    def power_up(self):
-        """The power-up transient at the deck's own conditions (code 32, INP 1.5 V) and 27 C, from all nodes at 0 V."""
+    def power_up(self, code=POWER_UP_CODE, levels=(TRIM_INPUT_V,), temp=TRIM_TEMP_C):
+        """A power-up transient from all nodes at 0 V at a code and temperature, INP walking the levels; a Point a level."""
+        points, windows, stop = walk(levels)
         self.runs += 1
-        tag = f"r{self.runs}"
-        window = f"from={STOP_S - AVERAGE_S:g} to={STOP_S:g}"
+        tags = [f"r{self.runs}l{index}" for index in range(1, len(levels) + 1)]
+        where = f"power-up transient at code {code}, INP {', '.join(f'{level:g}' for level in levels)} V, {temp:g} C"
+        ramps = (f"alter @{name}[pwl] = [ {pwl(volts)} ]" for name, volts in bit_levels(code, self.vdd).items())
+        measures = []
+        for tag, (begin, end) in zip(tags, windows):
+            window = f"from={begin:g} to={end:g}"
+            measures += [f"meas tran vos_{tag} avg dvos {window}", f"meas tran vout_{tag} avg v(out) {window}",
+                         f"meas tran bias_{tag} avg ibias {window}"]
         text = self.session.run(
-            f"option temp={TRIM_TEMP_C:g}",
+            *ramps,
+            f"alter @vin[pwl] = [ {text_of(points)} ]",
+            f"option temp={temp:g}",
             "save out inp vsup#branch",
-            f"tran {STEP_S:g} {STOP_S:g} 0 uic",
+            f"tran {STEP_S:g} {stop:g} 0 uic",
             "let dvos = v(out) - v(inp)",
             f"let ibias = -i(vsup) - v(out) / {LOAD_OHM:g}",
-            f"meas tran vos_{tag} avg dvos {window}",
-            f"meas tran vout_{tag} avg v(out) {window}",
-            f"meas tran bias_{tag} avg ibias {window}",
+            *measures,
             "destroy all",
         )
-        return self._read(text, tag, TRIM_TEMP_C, f"power-up transient at code {POWER_UP_CODE}")
+        return self._read(text, tags, temp, where)
 
     def point(self, code, vinp=TRIM_INPUT_V, temp=TRIM_TEMP_C):
         """The operating point at a code, input level and temperature; fails when the bias is not live."""
@@ -234,7 +298,7 @@ class OffsetBench:
             f"print vos_{tag} vout_{tag} bias_{tag}",
             "destroy all",
         )
-        found = self._read(text, tag, temp, where)
+        found = self._read(text, [tag], temp, where)[0]
         if found.bias_a < BIAS_FLOOR_A:
             raise BenchError(f"{where}: the VDD current beside the load's is {found.bias_a * 1e6:.3g} uA, "
                              f"under {BIAS_FLOOR_A * 1e6:g} uA: the bias is off")
@@ -247,8 +311,8 @@ class OffsetBench:
 
 
 def figures(bench):
-    """Power up, trim, verify; return the figures in the order they are printed."""
-    tran = bench.power_up()
+    """Power up, trim, verify, hold the verification against transients; return the figures in printed order."""
+    tran = bench.power_up()[0]
     first = bench.point(POWER_UP_CODE)
     check_agreement(tran, first)
     at_trim = procedure.Measurements(bench.measure, known={POWER_UP_CODE: first.vos_mv})
@@ -256,9 +320,19 @@ def figures(bench):
     for code in (procedure.CODE_MIN, *procedure.BALANCED_CODES, procedure.CODE_MAX):
         at_trim(code)
     out = procedure.figures(at_trim.offsets)
-    common_mode = {vinp: found.offset_mv if vinp == TRIM_INPUT_V else bench.measure(found.code, vinp)
+    levels = [vinp for vinp in CM_INPUTS_V if vinp != TRIM_INPUT_V]
+    level_points = {vinp: bench.point(found.code, vinp) for vinp in levels}
+    temp_points = {temp: bench.point(found.code, TRIM_INPUT_V, temp) for temp in OTHER_TEMPS_C}
+    common_mode = {vinp: found.offset_mv if vinp == TRIM_INPUT_V else level_points[vinp].vos_mv
                    for vinp in CM_INPUTS_V}
-    temps = {temp: bench.measure(found.code, TRIM_INPUT_V, temp) for temp in OTHER_TEMPS_C}
+    temps = {temp: point.vos_mv for temp, point in temp_points.items()}
+    pairs = {f"code {POWER_UP_CODE}, INP {TRIM_INPUT_V:g} V, {TRIM_TEMP_C} C": (tran, first)}
+    for vinp, walked in zip(levels, bench.power_up(found.code, levels)):
+        pairs[f"code {found.code}, INP {vinp:g} V, {TRIM_TEMP_C} C"] = (walked, level_points[vinp])
+    for temp, point in temp_points.items():
+        pairs[f"code {found.code}, INP {TRIM_INPUT_V:g} V, {temp:g} C"] = (
+            bench.power_up(found.code, (TRIM_INPUT_V,), temp)[0], point)
+    bias_worst_pct, vout_worst_mv = agreement(pairs)
     again = bench.point(POWER_UP_CODE)
     if abs(again.vos_mv - first.vos_mv) > SAME_DRAW_MV:
         raise BenchError(f"code {POWER_UP_CODE} at {TRIM_INPUT_V:g} V, {TRIM_TEMP_C} C gave {first.vos_mv:.6f} mV "
@@ -280,6 +354,9 @@ def figures(bench):
         "ibias_tran_ua": tran.bias_a * 1e6,
         "ibias_op_ua": first.bias_a * 1e6,
         "vout_op_tran_mv": (first.vout_v - tran.vout_v) * 1e3,
+        "op_tran_points": len(pairs),
+        "ibias_op_tran_worst_pct": bias_worst_pct,
+        "vout_op_tran_worst_mv": vout_worst_mv,
         "vos_code32_again_mv": again.vos_mv,
         "least_bias_ua": bench.least_bias_a * 1e6,
         "analyses": bench.runs,

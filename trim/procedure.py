@@ -6,8 +6,8 @@ and clamps the code to 0..63, then measures the chosen code and its neighbours a
 keeps the one with the least |offset|. A sample whose zero lies outside 0..63 is
 clamped and reported with its residual, not refused.
 
-Everything here works on a callable measure(code) -> offset in mV, so the same
-procedure runs on a simulator session, a bench instrument or a test's line.
+The trim works on a callable measure(code) -> offset in mV, so the same procedure
+runs on a simulator session, a bench instrument or a test's line.
 """
 
 import dataclasses
@@ -15,19 +15,25 @@ import math
 
 CODE_MIN = 0
 CODE_MAX = 63
-# The two codes of the line: a quarter of the range in from each end, so both stay
-# on the DAC's straight part and the line is solved over 31 steps.
+# The two codes of the line: a quarter of the range in from each end, so the line is
+# solved over 31 steps. The transistors' line is straight over the whole range: 0.418 mV a
+# code on 0..16, 16..47 and 47..63 alike (the run named below).
 TRIM_CODES = (16, 47)
-# Code 31 and 32 straddle the balanced point 31.5, where the DAC's differential current
-# is zero (31 units to each side of 63, half a unit either way).
+# Codes 31 and 32 straddle the balanced point 31.5, where the DAC's differential current
+# is zero: code 31 steers 31 units to SNL and 32 to SNR, code 32 the reverse.
 BALANCED_CODES = (31, 32)
-# Design step of one code at 1.5 V, 27 C (architecture: trim step / range).
-DESIGN_STEP_MV = 0.33
-# A slope under a quarter of the design step means the DAC is not acting.
-MIN_SLOPE_MV = DESIGN_STEP_MV / 4
-# The offset rises with the code: Tk high steers 2^k units to SNL, which raises OUT
-# (checked on the transistors, offset bench at tt without mismatch: -13.8 mV at code 0,
-# +13.5 mV at code 63, so 0.43 mV a code against the design's 0.33).
+# The transistors' step of one code at 1.5 V, 27 C: trim_step_mv = 0.418 from the offset bench
+# at tt on the nominal sample (no mismatch), commit 3803a8b; 0.388 to 0.456 over its 30
+# mismatch samples at tt; 0.396 and 0.438 with the process and supply of ss_cold and ff_hot
+# (nominal sample; the bench holds 27 C at every corner). It is not the specification's step
+# of 0.32 mV (Part 1: "a range of ±10 mV and a step of 0.32 mV"); row trim_step prints the
+# measured step against no limit. The range is 31.5 steps each way from the balanced point:
+# 13.16 mV in the same run, against row trim_range's 10 mV.
+MEASURED_STEP_MV = 0.418
+# A slope under a quarter of the measured step means the DAC is not acting.
+MIN_SLOPE_MV = MEASURED_STEP_MV / 4
+# The offset rises with the code: Tk high steers 2^k units to SNL, which raises OUT (the same
+# run: -13.18 mV at code 0, +13.15 mV at code 63).
 SLOPE_SIGN = +1
 
 
@@ -67,7 +73,7 @@ def solve_line(code_a, vos_a, code_b, vos_b):
                         f"the DAC makes it {'rise' if SLOPE_SIGN > 0 else 'fall'} with the code")
     if abs(slope) < MIN_SLOPE_MV:
         raise TrimError(f"the offset slope is {slope:.4g} mV/code between codes {code_a} and {code_b}, "
-                        f"under {MIN_SLOPE_MV:.4g} (a quarter of the design step {DESIGN_STEP_MV} mV)")
+                        f"under {MIN_SLOPE_MV:.4g} (a quarter of the measured step {MEASURED_STEP_MV} mV)")
     return slope, code_a - vos_a / slope
 
 
@@ -98,7 +104,8 @@ class Trim:
     ideal_code  fractional code of zero offset on the line (may lie outside 0..63)
     clamped     the ideal code lies outside 0..63
     residual_mv the offset the line leaves at the chosen code, slope * (code - ideal_code):
-                within half a step in range, the unreachable part when clamped
+                within half a step when the rounded code is kept, up to one and a half
+                when verification keeps a neighbour; the unreachable part when clamped
     offsets     every offset measured, {code: mV}
     """
 

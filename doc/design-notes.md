@@ -591,3 +591,41 @@ estimated; SNR's wiring also reaches its clamp in band 1. On OUT, 56.7 fF is the
 met4 top plates over their met3 bottom plates outside capm, which Magic adds to each
 capacitor (about 4%). f_u at INP 1.5 V fell by about 5% (1.68 to 2.67 MHz against 1.77 to
 2.82 MHz) and the worst phase margin rose by 1.1 deg (68.2 deg at ff_hot against 67.1).
+
+## The model against the transistors (row model_settling)
+The model bench (model/bench.py) takes the model's parameters from block runs at the corner
+and predicts the settling step's two edges; the transistors' step runs in the same bench.
+Figures: `signoff sim signoff/ensign_drive.toml model --corner C` at the five corners, on the
+commit named; errors are 100 |model - transistors| / transistors, rising / falling edge, and
+the row's figure compares the worse edges (specification, Part 2).
+- Attempt 1 (commit 55b4ae6): slew I_tail / C_c in two segments (both tails, then one, the
+  crossing where the steered tail is at half), then the two-pole loop from f_c and the phase
+  margin at the level OUT is at. Row figure 12.5% (tt), 5.9 (ss_cold), 10.1 (ss_hot), 2.7
+  (ff_cold), 3.7 (ff_hot), met, but the edges apart: rising 12.5, 5.9, 10.1, 11.9, 21.6%;
+  falling 2.8, 1.4, 3.0, 19.3, 3.7%. The model was fast on every rising edge, slow on the
+  falling edge at ff_cold.
+- Cause, read from the tt waveforms of the blk_slew deck with the pair, tail and Miller
+  currents saved (schematic parts, circuits of commit 3803a8b): on the rising edge the P
+  pair's tail node tp follows OUT (tp = OUT + V_sg + I R), and its capacitance takes part of the
+  P tail: MP2 passed 1.3 to 1.8 uA of the 2.8 uA tail while OUT rose from 1.3 to 2.0 V, and the
+  Miller capacitors carried 4.2 uA, not 5.7. On the falling edge the P pair turns on and tp
+  drops from 3.30 V to 1.41 V within the input edge; its charge runs through MP1 into SNR, so
+  the first 0.1 us slews at 11.6 V/us (the settle bench's slew_fall_two_vus at tt).
+- Attempt 2 (a working state, not committed): the pairs' output currents |I_d1 - I_d2| on a
+  slow ramp of INN over C_c plus the capacitance they lose on a 3 V/us ramp (C_x) plus the drawn
+  wiring on the tail node, and the tail node's charge at the edge as a head start. Rising edges
+  at tt, ff_cold and ff_hot: 2.4, 10.1, 2.2%; falling 6.2, 0.8, 12.2%. But the one-pair rate
+  read 0.40 V/us at tt: near the end level the pairs are no longer fully steered, so their
+  output current there is the linear region's, counted a second time beside the loop's.
+- Attempt 3 (commit 30dd12b, kept): the slew current is the fully steered tails, C_x is held
+  over the last 0.4 V of each edge (where the pairs leave full steering). Rising / falling:
+  0.5 / 8.2% (tt), 5.0 / 3.4 (ss_cold), 2.3 / 9.2 (ss_hot), 10.1 / 0.6 (ff_cold), 2.7 / 14.2
+  (ff_hot); every edge within 15% at every corner, the row's figure 14.2% at worst (ff_hot).
+- What is left: the kick counts all of tp's charge as reaching the Miller capacitors, so the
+  falling edge comes out fast (14.2% at ff_hot). At tt on the schematic about 0.3 pC passed
+  through the capacitors in the first 0.2 us above the steady slew, against 0.86 pC on the
+  node; SNR's own capacitance and its clamp take the rest (SNR rose from 0.32 V to 0.68 V at the
+  edge). The rising edge's last millivolts creep for about 1 us at tt (the datasheet's step
+  plot); the two-pole loop has no slow doublet for it, and the rising edges still agree within
+  10.1%; where that creep comes from was not traced. The model knows nothing of the cascode that turns
+  off for under 0.1 us at each edge (design review R4).
