@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import equations  # noqa: E402  (the model's noise integration)
+
 # Figures, each drawn from its run folder under the folder given with --from
 PLOT_BENCHES = ("plot_step", "plot_loop_gain", "plot_psrr", "plot_supply_edge")
 OFFSET_RUN = "offset"
@@ -316,19 +319,12 @@ def worst_3sigma(levels, sigma):
 
 
 def integrated_noise(freq, density, f_lo, f_hi, where="noise"):
-    """RMS of a noise density over f_lo..f_hi: sqrt( integral S(f)^2 df ), in the density's unit
-    times sqrt(Hz). Trapezoids in f over the points inside the band, its ends interpolated in
-    log f (the model's own integration of its record)."""
-    if not freq[0] <= f_lo < f_hi <= freq[-1]:
-        raise PlotError(f"{where}: the band {f_lo:g} to {f_hi:g} Hz lies outside the table's "
-                        f"{freq[0]:g} to {freq[-1]:g} Hz")
-    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
-    power = density ** 2
-    inside = (freq > f_lo) & (freq < f_hi)
-    ends = np.interp(np.log10([f_lo, f_hi]), np.log10(freq), power)
-    f = np.concatenate(([f_lo], freq[inside], [f_hi]))
-    p = np.concatenate(([ends[0]], power[inside], [ends[1]]))
-    return math.sqrt(float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(f))))
+    """RMS of a noise density over f_lo..f_hi, by the model's own integration (model/equations.py,
+    integrated_noise: sqrt( integral S(f)^2 df ), trapezoids in f); its errors as PlotError."""
+    try:
+        return equations.integrated_noise(freq, density, f_lo, f_hi)
+    except equations.ModelError as error:
+        raise PlotError(f"{where}: {error}") from None
 
 
 def density_at(freq, density, at, where):

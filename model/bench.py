@@ -45,6 +45,8 @@ import numpy as np
 
 from model import decks
 from model import equations as eq
+from trim.offset_bench import BenchError as OffsetBenchError
+from trim.offset_bench import environment as offset_environment
 from trim.offset_bench import subcircuits, upper_levels
 from trim.spice import SpiceError, parse_value, problems
 
@@ -72,23 +74,19 @@ class BenchError(Exception):
 # ---- environment and runs -------------------------------------------------------------
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    if missing := [name for name in names if not os.environ.get(name)]:
-        raise BenchError(f"{', '.join(missing)} not set: this bench is run by the sign-off tool "
+    """The offset bench's checked environment (header, netlist, folder, vdd), and SIGNOFF_TEMP."""
+    try:
+        header, netlist, folder, vdd = offset_environment("model")
+    except OffsetBenchError as error:
+        raise BenchError(str(error)) from None
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise BenchError("SIGNOFF_TEMP not set: this bench is run by the sign-off tool "
                          "(signoff sim signoff/ensign_drive.toml model)")
-    header, netlist, folder = (pathlib.Path(os.environ[name]).resolve() for name in names[:3])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} does not exist")
-    if not folder.is_dir():
-        raise BenchError(f"SIGNOFF_DIR {folder} is not a folder")
-    numbers = []
-    for name in names[3:]:
-        try:
-            numbers.append(float(os.environ[name]))
-        except ValueError:
-            raise BenchError(f"{name} = {os.environ[name]!r} is not a number") from None
-    return header, netlist, folder, *numbers
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+    return header, netlist, folder, vdd, temp_c
 
 
 def run(folder, name, text):
@@ -658,16 +656,16 @@ def figures(header, netlist, folder, vdd, temp_c):
     return out
 
 
-def main():
+def main(compute=figures, name="model bench"):
+    """Run compute(header, netlist, folder, vdd, temp_c) and print its figures; 1 on any failure."""
     began = time.monotonic()
     try:
-        header, netlist, folder, vdd, temp_c = environment()
-        out = figures(header, netlist, folder, vdd, temp_c)
+        out = compute(*environment())
     except (BenchError, eq.ModelError, OSError) as error:
-        print(f"Error: model bench: {error}", file=sys.stderr)
+        print(f"Error: {name}: {error}", file=sys.stderr)
         return 1
-    for name, number in out.items():
-        print(f"{name} = {number:.6g}")
+    for figure, number in out.items():
+        print(f"{figure} = {number:.6g}")
     print(f"bench_seconds = {time.monotonic() - began:.1f}")
     return 0
 

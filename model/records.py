@@ -21,7 +21,6 @@ with the same environment as the model bench (model/bench.py). Steps:
 
 import os
 import sys
-import time
 
 import numpy as np
 
@@ -86,17 +85,7 @@ def records(header, netlist, folder, vdd, temp_c):
 
 
 def main():
-    began = time.monotonic()
-    try:
-        header, netlist, folder, vdd, temp_c = bench.environment()
-        out = records(header, netlist, folder, vdd, temp_c)
-    except (bench.BenchError, eq.ModelError, OSError) as error:
-        print(f"Error: model records: {error}", file=sys.stderr)
-        return 1
-    for name, number in out.items():
-        print(f"{name} = {number:.6g}")
-    print(f"bench_seconds = {time.monotonic() - began:.1f}")
-    return 0
+    return bench.main(records, "model records")
 
 
 if __name__ == "__main__":

@@ -88,12 +88,12 @@ class Point:
     bias_a: float
 
 
-def environment():
-    """SIGNOFF_HEADER, _NETLIST, _DIR and the corner's vdd, each checked."""
+def environment(bench="offset"):
+    """SIGNOFF_HEADER, _NETLIST, _DIR and the corner's vdd, each checked; bench names the caller in the error."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     if missing := [name for name in names if not os.environ.get(name)]:
         raise BenchError(f"{', '.join(missing)} not set: this bench is run by the sign-off tool "
-                         "(signoff sim signoff/ensign_drive.toml offset)")
+                         f"(signoff sim signoff/ensign_drive.toml {bench})")
     header, netlist, folder = (pathlib.Path(os.environ[name]).resolve() for name in names[:3])
     for path in (header, netlist):
         if not path.is_file():
