@@ -4,8 +4,9 @@
 
 RUN_FOLDER is build/signoff/ensign_drive/spec of `signoff run signoff/ensign_drive.toml`:
 values.csv (one figure per row and corner or sample) and, for the model's own figures, the
-model bench's printout at each corner (model/CORNER/command.log). Two tables:
-1. every [[spec]] row but the stretch rows (which repeat a row's figure): min and max over the
+model bench's printout at each corner (model/CORNER/command.log), and the tool's table.md for
+each row's limit. Two tables:
+1. every [[spec]] row but the stretch rows that repeat another row's figure: min and max over the
    five corners (or over the samples), typ at tt, the unit, and where the figure comes from
    (extracted core, schematic parts, or the model against the extracted core);
 2. the model's figures beside the transistors' own, from the model bench at each corner.
@@ -56,7 +57,8 @@ def span(figures_at):
     if len(present) == 1:
         (corner, found), = present.items()
         if len(found) == 1:
-            return None, found[0], None, f"{corner} only"
+            where = next(where for where in figures_at if rt.at_corner(where, corner))
+            return None, found[0], None, where.replace(",", "") if where != corner else f"{corner} only"
         return min(found), sorted(found)[len(found) // 2], max(found), f"{len(found)} samples at {corner}, typ the median"
     if any(len(found) > 1 for found in present.values()):
         raise SheetError("samples at more than one corner")
@@ -70,12 +72,16 @@ def number(value):
     return "-" if value is None else f"{value:.4g}"
 
 
-def characteristics(rows, figures, netlists, stretch):
-    """The first table's Markdown lines."""
-    lines = ["| parameter | min | typ | max | unit | from | note |", "|---|---|---|---|---|---|---|"]
-    for name, _ in rows:
-        if name in stretch:
+def characteristics(rows, figures, netlists, repeated, judged):
+    """The first table's Markdown lines; rows in repeated (a stretch row on another row's figure) left
+    out. judged: the tool's {row or its words: (limit, status)} from table.md, for each row's limit."""
+    lines = ["| parameter | limit | min | typ | max | unit | from | note |", "|---|---|---|---|---|---|---|---|"]
+    for name, about in rows:
+        if name in repeated:
             continue
+        key = about if about in judged else name
+        if key not in judged:
+            raise SheetError(f"row {name} is not in the tool's table.md")
         at = figures.get(name)
         if not at:
             raise SheetError(f"row {name} has no figure in values.csv")
@@ -87,7 +93,7 @@ def characteristics(rows, figures, netlists, stretch):
         source = "model against the extracted core" if name == "model_settling" else \
             {"extracted core": "extracted core", "schematic parts": "schematic parts", "no core": "schematic",
              "schematic": "schematic"}[netlists[name]]
-        lines.append(f"| {name} | {number(low)} | {number(typ)} | {number(high)} | {unit} | {source} | {note} |")
+        lines.append(f"| {name} | {judged[key][0]} | {number(low)} | {number(typ)} | {number(high)} | {unit} | {source} | {note} |")
     return lines
 
 
@@ -132,11 +138,13 @@ def model_table(folder):
 def main(folder, commit, date):
     folder = pathlib.Path(folder)
     try:
-        parsed = rt.configs(".")
-        stretch = {spec["name"] for data in parsed for spec in data.get("spec", []) if spec.get("stretch")}
+        specs = [spec for data in rt.configs(".") for spec in data.get("spec", [])]
+        plain = {spec["figure"] for spec in specs if not spec.get("stretch")}
+        repeated = {spec["name"] for spec in specs if spec.get("stretch") and spec["figure"] in plain}
         rows = rt.rows_of_config(".")
         figures = rt.values((folder / "values.csv").read_text())
-        first = characteristics(rows, figures, rt.netlists_of_rows("."), stretch)
+        judged = rt.verdicts((folder / "table.md").read_text())
+        first = characteristics(rows, figures, rt.netlists_of_rows("."), repeated, judged)
         second = model_table(folder)
     except (SheetError, rt.TableError, OSError, KeyError) as error:
         print(f"datasheet_table: {error}", file=sys.stderr)

@@ -11,7 +11,9 @@ commit 81c6264 (CI on a clean clone, schematic with estimated wire loads) unless
 is named. The rows on what the drawn core shows (R2, R4, R5, R13, R16, R17, R19, R20) give the
 whole sign-off run of commit b36a349 (CI on a clean clone; ed_core drawn and extracted with
 capacitances, ed_bias and ed_trim as schematics, the block benches blk_input, blk_slew and
-blk_output's block under test on the schematic parts), as "drawn core". Each bench runs
+blk_output's block under test on the schematic parts), as "drawn core". The model's figures
+(R1, R4, R5, R13, R19) are the model bench's in the whole sign-off run of commit 7a4f6e9 (CI on a
+clean clone, the same circuits and drawn core as b36a349), as "model". Each bench runs
 alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
 "Covered" means that the named bench, row, test or make target runs and prints the figure.
 
@@ -29,8 +31,8 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - weak-inversion pairs give I_tail/Gm of 67 mV, so the 2.5 V step slews for 6 us
      - high
      - degenerated pairs (I_d R_s about 72 mV), slew in two segments
-     - settle (slew_rise_one_vus and the other three); blk_input, rows input_n_itail_gm and input_p_itail_gm (at least 0.2 V)
-     - met: I_tail/Gm at least 0.205 V (N pair, ss_cold) against 0.2 V; slew at ss_cold 2.15 and 1.10 V/us rising (two pairs, one pair), 3.51 and 1.31 V/us falling, against the plan's 1.6 and 0.8 V/us
+     - settle (slew_rise_one_vus and the other three); blk_input, rows input_n_itail_gm and input_p_itail_gm (at least 0.2 V); the model bench (slew of both segments from the steered tails, row model_settling)
+     - met: I_tail/Gm at least 0.205 V (N pair, ss_cold) against 0.2 V; slew at ss_cold 2.15 and 1.10 V/us rising (two pairs, one pair), 3.51 and 1.31 V/us falling, against the plan's 1.6 and 0.8 V/us. The model predicts 2.18 and 1.20 V/us rising at ss_cold from the tails over the Miller capacitors and the tail nodes that follow OUT (model), and the settling of each edge within 14.2% at every corner
    * - R2
      - the unity-gain ceiling taken from the output pole, not from phase margin
      - medium
@@ -48,13 +50,13 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - I_L at least 1.25 times the largest tail (the plan), set by the floating source
      - blk_slew (each cascode's least current while slewing and across the input edge, on the schematic parts: it reads devices by name); blk_input (branch_ua_cm*); settle on the extracted core
-     - shown: I_L is 1.25 (ss_cold) to 1.33 (ff_hot) times the largest tail; at each input edge one NMOS cascode still falls under 0.1 uA, for at most 0.089 us (ss_cold), then every cascode carries current while slewing (blk_slew at the five corners, commit 81c6264 with its off-time figure; design notes, "Cascodes off for under 0.1 us at each input edge"). The cascodes' currents are not read on the drawn core, whose devices extraction renumbers; its settling, which the cut-off would slow, is at most 2.23 us (ss_cold, drawn core) against 2.15 us on the schematic
+     - shown: I_L is 1.25 (ss_cold) to 1.33 (ff_hot) times the largest tail; at each input edge one NMOS cascode still falls under 0.1 uA, for at most 0.089 us (ss_cold), then every cascode carries current while slewing (blk_slew at the five corners, commit 81c6264 with its off-time figure; design notes, "Cascodes off for under 0.1 us at each input edge"). The cascodes' currents are not read on the drawn core, whose devices extraction renumbers; its settling, which the cut-off would slow, is at most 2.23 us (ss_cold, drawn core) against 2.15 us on the schematic. The model knows nothing of the cut-off and still predicts the settling within 14.2% (model: 2.34 us at ss_cold against the transistors' 2.23 us)
    * - R5
      - supply rejection at 100 kHz is set by the Miller capacitors and f_u
      - medium
      - equal capacitors, f_u at 1.5 V raised (0.66 pF each with a zero resistor)
      - psrr rows at every corner on the extracted core; the 30 dB stretch rows; f_u from stability
-     - met, stretch met with the drawn core's parasitics (drawn core): at 100 kHz at least 30.62 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch
+     - met, stretch met with the drawn core's parasitics (drawn core): at 100 kHz at least 30.62 dB (VDD, ss_hot; 30.98 dB on the schematic) against the 20 dB row and the 30 dB stretch. The review's estimate 20 log10(2 f_u / 100 kHz), f_u from the model bench's loop at 1.5 V, gives 30.08 to 34.05 dB over the corners (model) against the transistors' 30.62 to 35.03 dB
    * - R6
      - EN low leaves the class-AB driver on
      - high
@@ -100,9 +102,9 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
    * - R13
      - the untrimmed offset's sigma over its 2.5 mV budget
      - medium
-     - the trim covers it (no sample clamped); the P pair doubled in area (R3) lowers its share; the split by device is not made
-     - offset bench (vos_untrim_mv, 30 samples) on the extracted core, whose pairs are drawn as common-centroid units with dummies; ``make offset-200``
-     - over budget: on the drawn core, sigma 3.17 mV over 30 samples (drawn core) and 2.69 mV over 200 (the command of ``make offset-200`` on commit b36a349's circuits; least trim range 11.84 mV, trimmed -0.239 to +0.214 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.24 mV and none is clamped
+     - the trim covers it (no sample clamped); the P pair doubled in area (R3) lowers its share; the model splits it by device: the summing mirrors carry most of it, so a smaller sigma needs them larger (not tried: a change of the drawn core)
+     - offset bench (vos_untrim_mv, 30 samples) on the extracted core, whose pairs are drawn as common-centroid units with dummies; ``make offset-200``; the model bench (Pelgrom from the drawn devices' areas and the kit's coefficients, model_vos_* by device)
+     - over budget: on the drawn core, sigma 3.17 mV over 30 samples (drawn core) and 2.69 mV over 200 (the command of ``make offset-200`` on commit b36a349's circuits; least trim range 11.84 mV, trimmed -0.239 to +0.214 mV); on the schematic 2.68 mV over 30 and 2.80 mV over 200, against the 2.5 mV budget; every sample trims to within 0.24 mV and none is clamped. The model gives 2.64 mV at tt: top summing mirror 1.84, bottom mirror 1.61, each pair 0.66, each degeneration 0.17, the DAC 0.13 mV (model)
    * - R14
      - the floating source set nothing; the output idle followed the input level (3.87 uA at ss_cold, INP 0.25 V)
      - high
@@ -137,8 +139,8 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - the P pair's well junction missing from the schematic
      - medium
      - Cwell_tp (229 fF, zero-bias estimate from the well's area) in the schematic, then the drawn wells' junctions from extraction
-     - settle and psrr on the extracted core
-     - done: the schematic's estimates are dropped; extraction (``signoff extract``, commit b36a349) gives tp 117.7 fF to VSS (191.5 fF in all) and FLT 37.8 fF to VSS (220.4 fF in all, mostly to VDD from the top mirror's gates)
+     - settle and psrr on the extracted core; the model bench (the tail nodes' capacitance in the slew)
+     - done: the schematic's estimates are dropped; extraction (``signoff extract``, commit b36a349) gives tp 117.7 fF to VSS (191.5 fF in all) and FLT 37.8 fF to VSS (220.4 fF in all, mostly to VDD from the top mirror's gates). On each input step tp follows OUT and takes part of the P tail while the pair slews, and its charge kicks the falling edge; the model counts both, with tp's capacitance 0.65 pF at tt (devices and wiring, model; design notes, "The model against the transistors")
    * - R20
      - the vfp replica stack needs 3.02 V at ss_cold; PMOS half at 15%
      - high
@@ -159,6 +161,8 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - met: \|OUT - INP\| at most 0.49 mV (ff_hot) at the five corners
 
 Also found with R19: one DAC trims both pairs at 1.5 V, so at the ends of the input range the
-trimmed offset is several millivolts. The README states where the offset is trimmed and prints
-the trimmed offset over input level and temperature beside it (rows offset_trimmed_cm and
-offset_trimmed_temp); the datasheet's plot against input level comes with the datasheet.
+trimmed offset is several millivolts. The README and the datasheet state where the offset is
+trimmed and print the trimmed offset over input level and temperature beside it (rows
+offset_trimmed_cm and offset_trimmed_temp); the datasheet plots it against input level over
+the 30 samples (fig_offset_cm.png, ``make datasheet`` at commit 7a4f6e9), and the model's
+record gives its 3 sigma across the range: 4.45 mV at 0.25 V, 4.41 mV at 2.75 V.

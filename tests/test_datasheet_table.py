@@ -22,6 +22,7 @@ def test_span_of_samples_and_of_one_corner():
     samples = {f"tt sample {k}": (float(v), "mV") for k, v in enumerate([-0.2, 0.1, 0.05])}
     assert sheet.span(samples) == (-0.2, 0.05, 0.1, "3 samples at tt, typ the median")
     assert sheet.span({"tt": (29.8, "uA")}) == (None, 29.8, None, "tt only")
+    assert sheet.span({"tt, sigma of 30 samples": (3.17, "mV")}) == (None, 3.17, None, "tt sigma of 30 samples")
     with pytest.raises(sheet.SheetError):
         sheet.span({})
     with pytest.raises(sheet.SheetError, match="more than one corner"):
@@ -48,3 +49,18 @@ def test_model_table_needs_every_corner(tmp_path):
     (tmp_path / "model" / "ff_hot" / "command.log").write_text("model_t_settle_us = 1.0\n")
     with pytest.raises(sheet.SheetError, match="printed no"):
         sheet.model_table(tmp_path)
+
+
+def test_characteristics_rows_limits_and_repeats():
+    rows = [("settling", "settling about"), ("quiescent_stretch", "q stretch")]
+    figures = {"settling": {c: (v, "us") for c, v in zip(sheet.rt.CORNERS, (1.4, 2.2, 2.0, 1.0, 0.9))},
+               "quiescent_stretch": {"tt": (29.8, "uA")}}
+    judged = {"settling about": ("at most 5", "met"), "q stretch": ("at most 30", "met")}
+    lines = sheet.characteristics(rows, figures, {"settling": "extracted core", "quiescent_stretch": "extracted core"},
+                                  {"quiescent_stretch"}, judged)
+    assert lines[2] == "| settling | at most 5 | 0.9 | 1.4 | 2.2 | us | extracted core |  |"
+    assert len(lines) == 3
+    with pytest.raises(sheet.SheetError, match="table.md"):
+        sheet.characteristics(rows, figures, {}, {"quiescent_stretch"}, {})
+    with pytest.raises(sheet.SheetError, match="no figure"):
+        sheet.characteristics(rows, {}, {}, {"quiescent_stretch"}, judged)

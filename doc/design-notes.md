@@ -105,6 +105,15 @@ architecture plans it; the sections from "The drawn core" on are the drawn core'
 - blk_trim's turn-on transient started from an operating point with every unit off, which
   ngspice reached only by its transient fallback (the stacks' inner nodes float); it now
   starts enabled, parks for 10 us and is timed from the second enable.
+- The offset bench's input walk (each input level's operating point held against a power-up
+  transient): `meas avg ... to=T` ran on to the next time point after T, 24.002 us for 24 us,
+  inside the next level's 20 ns edge; each edge now waits one print step after its window.
+- ngspice run on a sign-off deck by hand, without the tool's .spiceinit (`ngbehavior=hsa`),
+  gave offsets about 2% apart at ss_cold (tt agreed); hand runs point SPICE_USERINIT_DIR at the
+  run folder's spice/ folder.
+- The model bench's .noise first aborted ("Noise input source vin has no AC value"): the
+  input source needs an AC magnitude for the input-referred spectrum; it is set just before
+  .noise, after the two supply-rejection runs, which need it at zero.
 
 ## The floating source set nothing (design review R14)
 - Seen: in the first circuit the top of the summing circuit was fixed folding sources, so the
@@ -621,6 +630,7 @@ the row's figure compares the worse edges (specification, Part 2).
   over the last 0.4 V of each edge (where the pairs leave full steering). Rising / falling:
   0.5 / 8.2% (tt), 5.0 / 3.4 (ss_cold), 2.3 / 9.2 (ss_hot), 10.1 / 0.6 (ff_cold), 2.7 / 14.2
   (ff_hot); every edge within 15% at every corner, the row's figure 14.2% at worst (ff_hot).
+  The whole sign-off run of commit 7a4f6e9 gives the same figures at the five corners.
 - What is left: the kick counts all of tp's charge as reaching the Miller capacitors, so the
   falling edge comes out fast (14.2% at ff_hot). At tt on the schematic about 0.3 pC passed
   through the capacitors in the first 0.2 us above the steady slew, against 0.86 pC on the
