@@ -5,8 +5,9 @@ Run by the sign-off tool from the project's root, once a corner:
     build/venv/bin/python -m model.bench
 
 with SIGNOFF_HEADER, SIGNOFF_NETLIST (ed_bias and ed_trim as schematics, ed_core extracted
-from its layout), SIGNOFF_DIR and SIGNOFF_VDD set. Every run is made here, at this corner,
-in SIGNOFF_DIR; nothing is read from another bench or an earlier run.
+from its layout), SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_TEMP set, and PDK_ROOT (the kit's
+mismatch coefficients). Every run is made here, at this corner, in SIGNOFF_DIR; nothing is
+read from another bench or an earlier run.
 
 Steps:
 1. block runs (model/decks.py), each one ngspice batch run:
@@ -284,7 +285,6 @@ def read_steering(folder, edge):
     data = table(folder / f"steer_{edge}.txt", 18)
     t = data[:, 0]
     cols = dict(zip(("inn", "tp", "tn", "itn", "itp", "imn1", "imn2", "imp1", "imp2"), data[:, 1::2].T))
-    _, stop = decks.steering_pwl(0.25, 2.75)
     fast_end = decks.STEER_FAST_AT + 2.5 / decks.STEER_FAST_RATE
     windows = {"slow": (t >= decks.STEER_SLOW[0] + 1e-6) & (t <= decks.STEER_SLOW[1]),
                "fast": (t >= decks.STEER_FAST_AT) & (t <= fast_end)}
@@ -335,8 +335,9 @@ def slew_model(steer, c_miller, c_par):
     currents |I_d1 - I_d2|, (I_out,slow - I_out,fast) / R, the schematic devices' capacitances on
     the nodes that follow OUT, taken where the pairs are fully steered (held over the last 0.4 V
     of the edge); C_par,node: the drawn wiring's capacitance on the tail node that follows OUT (tp
-    on the rising edge, tn on the falling one) while that pair conducts. Kick: at each edge the tail node of the pair that turns on jumps, and its charge
-    C_node * dV_node reaches the Miller capacitors: the integrator starts C_node dV / C_c ahead.
+    on the rising edge, tn on the falling one) while that pair conducts. Kick: at each edge the
+    tail node of the pair that turns on jumps, and its charge C_node * dV_node reaches the Miller
+    capacitors: the integrator starts C_node dV / C_c ahead.
     """
     rate = decks.STEER_FAST_RATE
     out = {}
@@ -425,7 +426,8 @@ def predict_settling(slew, loop):
 
 
 def transistor_step(folder):
-    """(t_rise, t_fall, slew rates) of the transistors' step, measured as the settle bench measures it."""
+    """{rise, fall: settling times; rise_both, rise_one, fall_both, fall_one: slew rates} of the
+    transistors' step, measured as the settle bench measures them."""
     data = table(folder / "step.txt", 2)
     t, v = data[:, 0], data[:, 1]
     up, down, stop = decks.STEP_AT, decks.STEP_AT + decks.STEP_HOLD, decks.STEP_AT + 2 * decks.STEP_HOLD
@@ -451,7 +453,8 @@ def transistor_step(folder):
 
 
 def offset_terms(op, found, coefficients, dac, dac_units, temp_c):
-    """{term: (current per unit of the term at the summing nodes, sigma)} at one level, and Gm_total.
+    """({term: (current per unit of the term at the summing nodes, sigma)}, Gm_total, the DAC's
+    total current) at one level.
 
     Pairs: a threshold difference, sigma A_VT sqrt(1/a1 + 1/a2) from the drawn areas, acts
     through the pair's Gm; degeneration: a relative resistor difference through Gm_pair I_d R;

@@ -8,7 +8,8 @@ behind 5 kohm with 20 ns edges, EN and the trim pins through 1 kohm, the load 30
 and 10 kohm to the bench ground.
 
 Levels of the input: LEVELS. Each deck that solves operating points is paired with a power-up
-transient that walks INP through the same levels (walk()), read over the last AVERAGE of each.
+transient that walks INP through the same levels (walk_pwl, walk_ends), read over the last
+AVERAGE of each.
 """
 
 LEVELS = (0.25, 0.75, 1.5, 2.25, 2.75)
