@@ -64,6 +64,8 @@ ODE_SPAN = 10e-6               # the model's record of each edge
 # the kit's mismatch coefficients (models_global.spice: sw_mm_vth0_..._g5v0d10v5 in V um per
 # device, sw_mm_sky130_fd_pr__res_high_po per device relative, in um), read at run time
 KIT_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
+BOLTZMANN = 1.380649e-23       # J/K
+CHARGE = 1.602176634e-19       # C
 COEFFICIENTS = {"nfet": "sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5",
                 "res": "sw_mm_sky130_fd_pr__res_high_po"}
 
@@ -215,8 +217,11 @@ def mims(found):
     return sizes
 
 
-def kit_coefficients(pdk_root):
-    path = pathlib.Path(pdk_root) / KIT_GLOBAL
+def kit_coefficients():
+    """The kit's mismatch coefficients {nfet, pfet, res}, read from the kit under PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set: the kit's mismatch coefficients are read from it")
+    path = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_GLOBAL
     if not path.is_file():
         raise BenchError(f"{path} does not exist (the kit's mismatch coefficients)")
     text = path.read_text()
@@ -480,7 +485,7 @@ def offset_terms(op, found, coefficients, dac, dac_units, temp_c):
     # PMOS, sigma_VT of a stack A / sqrt(4 w l); gm of a unit I_unit / (n U_T), weak inversion, n = 1.3
     i_total = sum(left + right for left, right in dac)
     w, l, stack = dac_units
-    u_t = 1.380649e-23 * (273.15 + temp_c) / 1.602176634e-19
+    u_t = BOLTZMANN * (273.15 + temp_c) / CHARGE
     terms["dac"] = (math.sqrt(63) * i_total / 63 / (1.3 * u_t), a_p / math.sqrt(stack * w * l))
     return terms, op["gm_n"] + op["gm_p"], i_total
 
@@ -523,17 +528,21 @@ def noise_parts(text):
     return parts, total
 
 
-def noise_figures(folder, text, temp_c):
-    """The IP's input-referred noise over NOISE_BAND, and what the summary says of the estimate.
+def own_noise(folder, temp_c):
+    """(f, S_ip(f)^2) of the IP's own input-referred noise from the follower's noise.txt.
 
     S_ip(f)^2 = S_in(f)^2 - 4 k T R_source: the input source's own resistor is the bench's.
     """
     data = table(folder / "noise.txt", 4)
-    f, density = data[:, 0], data[:, 1]
-    source = 4 * 1.380649e-23 * (273.15 + temp_c) * decks.SOURCE_OHM
-    own = density ** 2 - source
+    own = data[:, 1] ** 2 - 4 * BOLTZMANN * (273.15 + temp_c) * decks.SOURCE_OHM
     if np.any(own <= 0):
         raise BenchError("follower: the input-referred noise is under the source resistor's own at some frequency")
+    return data[:, 0], own
+
+
+def noise_figures(folder, text, temp_c):
+    """The IP's input-referred noise over NOISE_BAND, and what the summary says of the estimate."""
+    f, own = own_noise(folder, temp_c)
     parts, total = noise_parts(text)
     finite = {name: v for name, v in parts.items() if math.isfinite(v)}
     resistors = [v for name, v in finite.items() if re.fullmatch(r"_r\.x1\.xcore\.\S+", name)]
@@ -552,11 +561,17 @@ def noise_figures(folder, text, temp_c):
 
 # ---- the bench ----------------------------------------------------------------------------
 
-def figures(header, netlist, folder, vdd, temp_c):
+def prepare(netlist, folder):
+    """(netlist text, the level above the leaf cells written to the folder, the drawn core's lines)."""
     text = netlist.read_text()
     upper = folder / "model_upper.spice"
     upper.write_text(upper_levels(ROOT, subcircuits(text)))
-    found = devices(subckt_lines(text, "ed_core"))
+    return text, upper, subckt_lines(text, "ed_core")
+
+
+def figures(header, netlist, folder, vdd, temp_c):
+    text, upper, core = prepare(netlist, folder)
+    found = devices(core)
 
     caps = run(folder, "capacitors", decks.capacitors(header, mims(found)))
     c_miller = sum(value(caps, f"cmim{k}", "capacitors") for k in range(2))
@@ -592,7 +607,7 @@ def figures(header, netlist, folder, vdd, temp_c):
         out[f"itail_p_ua_{tag}"] = one["tp"] * 1e6
 
     # slew and settling
-    slew = slew_model(steer, c_miller, tail_node_wiring(capacitors_of(subckt_lines(text, "ed_core"))))
+    slew = slew_model(steer, c_miller, tail_node_wiring(capacitors_of(core)))
     loop = loop_figures(loops)
     for one, level in zip(loop, decks.LEVELS):
         tag = f"{level:g}".replace(".", "p")
@@ -633,16 +648,14 @@ def figures(header, netlist, folder, vdd, temp_c):
     out["model_psrr_100k_miller_db"] = eq.supply_rejection_miller_db(loop[trim_k]["f_c"], 1e5)
 
     # offset and trim
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set: the kit's mismatch coefficients are read from it")
-    coefficients = kit_coefficients(os.environ["PDK_ROOT"])
-    terms, g_t, i_dac = offset_terms(levels[trim_k], found, coefficients, dac, dac_unit_size(text), temp_c)
+    coefficients, units = kit_coefficients(), dac_unit_size(text)
+    terms, g_t, i_dac = offset_terms(levels[trim_k], found, coefficients, dac, units, temp_c)
     for name, (g, sigma) in terms.items():
         out[f"model_vos_{name}_mv"] = g * sigma / g_t * 1e3
     out["model_vos_sigma_mv"] = eq.offset_sigma(terms, g_t) * 1e3
     for k, one in enumerate(levels):
         if k != trim_k:
-            here, g_here, _ = offset_terms(one, found, coefficients, dac, dac_unit_size(text), temp_c)
+            here, g_here, _ = offset_terms(one, found, coefficients, dac, units, temp_c)
             tag = f"{one['level']:g}".replace(".", "p")
             out[f"model_vos_trimmed_sigma_mv_{tag}"] = eq.trimmed_offset_sigma_at(here, terms, g_here) * 1e3
     step_v = eq.trim_step(2 * i_dac / 63, g_t)

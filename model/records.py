@@ -19,7 +19,6 @@ with the same environment as the model bench (model/bench.py). Steps:
 3. prints the records' summary figures as 'name = value'; exits non-zero on any failure.
 """
 
-import os
 import sys
 
 import numpy as np
@@ -32,13 +31,9 @@ RECORD_LEVELS = tuple(0.25 + 0.125 * k for k in range(21))   # 0.25 to 2.75 V, 1
 
 
 def records(header, netlist, folder, vdd, temp_c):
-    text = netlist.read_text()
-    upper = folder / "model_upper.spice"
-    upper.write_text(bench.upper_levels(bench.ROOT, bench.subcircuits(text)))
-    found = bench.devices(bench.subckt_lines(text, "ed_core"))
-    if not os.environ.get("PDK_ROOT"):
-        raise bench.BenchError("PDK_ROOT is not set: the kit's mismatch coefficients are read from it")
-    coefficients = bench.kit_coefficients(os.environ["PDK_ROOT"])
+    text, upper, core = bench.prepare(netlist, folder)
+    found = bench.devices(core)
+    coefficients = bench.kit_coefficients()
 
     pairs_text = bench.run(folder, "pairs", decks.pairs(header, netlist, upper, vdd, bench.ROOT / bench.INPUT_STAGE,
                                                        bench.ROOT / bench.OUTPUT_STAGE, RECORD_LEVELS))
@@ -63,11 +58,7 @@ def records(header, netlist, folder, vdd, temp_c):
         out.write("level_v,trimmed_sigma_mv,untrimmed_sigma_mv,gain_error_mv\n")
         out.writelines(f"{level:.3f},{trimmed:.6g},{untrimmed:.6g},{gain:.6g}\n" for level, trimmed, untrimmed, gain in rows)
 
-    noise = bench.table(folder / "noise.txt", 4)
-    f = noise[:, 0]
-    own = noise[:, 1] ** 2 - 4 * 1.380649e-23 * (273.15 + temp_c) * decks.SOURCE_OHM
-    if np.any(own <= 0):
-        raise bench.BenchError("the input-referred noise is under the source resistor's own at some frequency")
+    f, own = bench.own_noise(folder, temp_c)
     with open(folder / "noise.csv", "w") as out:
         out.write("f_hz,density_nv\n")
         out.writelines(f"{one:.6g},{np.sqrt(p) * 1e9:.6g}\n" for one, p in zip(f, own))
