@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import equations  # noqa: E402  (the model's noise integration)
+from model import equations  # noqa: E402  (the model's loop-gain reading and noise integration)
 
 # Figures, each drawn from its run folder under the folder given with --from
 PLOT_BENCHES = ("plot_step", "plot_loop_gain", "plot_psrr", "plot_supply_edge")
@@ -281,18 +281,13 @@ def loop_gain_db_deg(loop):
 
 
 def unity_gain(freq, loop):
-    """(f_u in Hz, phase margin in deg): f_u where |T| first falls through 0 dB (linear in log f),
-    PM = 180 + phase of T at f_u."""
-    magnitude, phase = loop_gain_db_deg(loop)
-    falls = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-    if len(falls) == 0:
-        raise PlotError("the loop gain never falls through 0 dB")
-    index = falls[0]
-    log_f = np.log10(freq[index:index + 2])
-    fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-    log_fu = log_f[0] + fraction * (log_f[1] - log_f[0])
-    phase_u = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(10 ** log_fu), float(180 + phase_u)
+    """(f_u in Hz, phase margin in deg) by the model's own reading of a loop gain (model/equations.py,
+    unity_gain: where |T| first falls through 0 dB, linear in log f; PM = 180 + phase of T there);
+    its errors as PlotError."""
+    try:
+        return equations.unity_gain(freq, loop)
+    except equations.ModelError as error:
+        raise PlotError(f"loop gain: {error}") from None
 
 
 def rejection_db(transfer):
