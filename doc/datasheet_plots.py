@@ -46,14 +46,15 @@ OFFSET_TRIM_V = 1.5
 MODEL_RUN = "model_records"
 ERROR_COLUMNS = ("level_v", "trimmed_sigma_mv", "untrimmed_sigma_mv", "gain_error_mv")
 NOISE_COLUMNS = ("f_hz", "density_nv")
-NOISE_BAND_HZ = (1.0, 1e6)       # the record's band of the integrated noise
-NOISE_MARKS_HZ = ((1e3, "noise_1khz_nv"), (100e3, "noise_100khz_nv"))
+NOISE_BAND_HZ = (1.0, 100e6)     # the record's band of the integrated noise at OUT
+NOISE_MARKS_HZ = ((1e3, "noise_out_1khz_nv"), (100e3, "noise_out_100khz_nv"), (1e6, "noise_out_1mhz_nv"),
+                  (5e6, "noise_out_5mhz_nv"))
 MODEL_ERROR_ABOUT = ("The model's record: Pelgrom sigma from the drawn core's device areas with the kit's mismatch "
                      "coefficients, each term\nweighted at its level, the trim at 1.5 V cancelling each term there; "
                      "the gain error of the loop's finite DC gain A_0.\n")
 NOISE_ABOUT = ("An estimate from a small-signal .noise analysis of the follower at INP 1.5 V (ngspice's devices make "
-               "no noise in\ntransient), referred to the input source, the 5 kohm source resistor's own 4kTR taken "
-               "out.\n")
+               "no noise in\ntransient), at OUT with the specification's load, the 5 kohm source resistor's own "
+               "4kTR through the follower taken out.\n")
 
 # A figure read off a curve against the deck's own measure of it: interpolation apart, the same
 AGREE_SETTLE_US = 0.01
@@ -433,16 +434,17 @@ def model_error_data(run, log):
 
 
 def noise_data(run, log):
-    """The input-referred noise record (f in Hz, density in nV/sqrt(Hz)), its integral over
+    """The noise record at OUT (f in Hz, density in nV/sqrt(Hz)), its integral over
     NOISE_BAND_HZ in uVrms, and its density at each marked frequency."""
     path = run / "noise.csv"
     table = csv_table(read_text(path), NOISE_COLUMNS, str(path))
     freq, density = table["f_hz"], table["density_nv"]
     if np.any(freq <= 0) or np.any(density <= 0):
         raise PlotError(f"{path}: a frequency or a density that is not positive")
-    figures = printed(log, ["noise_uvrms"] + [name for _, name in NOISE_MARKS_HZ], f"{run}/command.log")
+    figures = printed(log, ["noise_out_uvrms"] + [name for _, name in NOISE_MARKS_HZ], f"{run}/command.log")
     total = integrated_noise(freq, density, *NOISE_BAND_HZ, str(path)) * 1e-3
-    agree("noise_uvrms", total, figures["noise_uvrms"], AGREE_RECORD * figures["noise_uvrms"], str(run), *RECORD_WORDS)
+    agree("noise_out_uvrms", total, figures["noise_out_uvrms"], AGREE_RECORD * figures["noise_out_uvrms"], str(run),
+          *RECORD_WORDS)
     marks = []
     for at, name in NOISE_MARKS_HZ:
         marks.append((at, density_at(freq, density, at, str(path))))
@@ -621,6 +623,11 @@ def draw_model_error(table, figures, note, path):
     save(plt, figure, note, path, bottom=0.22)
 
 
+def hertz(at):
+    """A marked frequency in kHz or MHz: '100 kHz', '5 MHz'."""
+    return f"{at / 1e6:g} MHz" if at >= 1e6 else f"{at / 1e3:g} kHz"
+
+
 def draw_noise(table, total, marks, note, path):
     plt = pyplot()
     from matplotlib import ticker
@@ -628,20 +635,19 @@ def draw_noise(table, total, marks, note, path):
     figure.subplots_adjust(left=0.1, right=0.98, top=0.94)
     freq, density = table["f_hz"], table["density_nv"]
     axes.loglog(freq, density, color="C0",
-                label=f"input-referred density; {total:.3g} uVrms over 1 Hz to 1 MHz")
-    axes.axvspan(*NOISE_BAND_HZ, color="C0", alpha=0.07, label="band of the integral, 1 Hz to 1 MHz")
+                label=f"density at OUT; {total:.3g} uVrms over 1 Hz to 100 MHz")
     for count, (at, value) in enumerate(marks, start=1):
         axes.plot([at], [value], "o", color=f"C{count}", markersize=3.5,
-                  label=f"{value:.3g} nV/sqrt(Hz) at {at / 1e3:g} kHz")
+                  label=f"{value:.3g} nV/sqrt(Hz) at {hertz(at)}")
     axes.set_xlim(freq[0], freq[-1])
     # label 1, 2 and 5 of each decade: the density spans little more than one
     axes.yaxis.set_major_locator(ticker.LogLocator(subs=(1, 2, 5)))
     axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input-referred noise density (nV/sqrt(Hz))")
-    axes.set_title("Input-referred noise (estimate from .noise)")
-    axes.legend(loc="upper right")
+    axes.set_ylabel("noise density at OUT (nV/sqrt(Hz))")
+    axes.set_title("Noise at OUT, follower at INP 1.5 V (estimate from .noise)")
+    axes.legend(loc="lower left")
     axes.grid(alpha=0.3, which="both")
     save(plt, figure, note, path, bottom=0.22)
 
@@ -722,8 +728,8 @@ def model_figures(folder, commit):
     print(f"datasheet_plots: model, trimmed offset: worst 3 sigma {figures['worst_mv']:.4g} mV at "
           f"{figures['worst_at_v']:g} V; untrimmed sigma {figures['untrimmed_at_trim_mv']:.4g} mV at "
           f"{OFFSET_TRIM_V:g} V; worst gain error {figures['gain_worst_mv']:.4g} mV")
-    print(f"datasheet_plots: model, input-referred noise: {noise[1]:.4g} uVrms over 1 Hz to 1 MHz; "
-          + ", ".join(f"{value:.4g} nV/sqrt(Hz) at {at / 1e3:g} kHz" for at, value in noise[2]))
+    print(f"datasheet_plots: model, noise at OUT: {noise[1]:.4g} uVrms over 1 Hz to 100 MHz; "
+          + ", ".join(f"{value:.4g} nV/sqrt(Hz) at {hertz(at)}" for at, value in noise[2]))
 
     return [(draw_model_error, (*error, footnote(commit, command, "model", MODEL_ERROR_ABOUT)), "fig_model_error.png"),
             (draw_noise, (*noise, footnote(commit, command, "model", NOISE_ABOUT)), "fig_noise.png")]

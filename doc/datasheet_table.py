@@ -6,9 +6,10 @@ RUN_FOLDER is build/signoff/ensign_drive/spec of `signoff run signoff/ensign_dri
 values.csv (one figure per row and corner or sample) and, for the model's own figures, the
 model bench's printout at each corner (model/CORNER/command.log), and the tool's table.md for
 each row's limit. Two tables:
-1. every [[spec]] row but the stretch rows that repeat another row's figure: min and max over the
-   five corners (or over the samples), typ at tt, the unit, and where the figure comes from
-   (extracted core, schematic parts, or the model against the extracted core);
+1. every [[spec]] row but the stretch rows that repeat another row's figure, named as a user
+   reads it (PARAMETERS) beside the row's own name: min and max over the five corners (or over
+   the samples), typ at tt, the unit, and where the figure comes from (extracted core,
+   schematic parts, or the model against the extracted core);
 2. the model's figures beside the transistors' own, from the model bench at each corner.
 It judges nothing. A missing file, row or figure, or a garbled number, is an error.
 """
@@ -36,10 +37,67 @@ MODEL_FIGURES = (
     ("VSS rejection at 100 kHz", "model_psrr_vss_100k_db", "tr_psrr_vss_100k_db", "dB"),
     ("trim step", "model_trim_step_mv", "tr_trim_step_mv", "mV"),
     ("untrimmed offset sigma", "model_vos_sigma_mv", None, "mV"),
-    ("input noise, 1 Hz to 1 MHz", "model_noise_uvrms", None, "uV rms"),
-    ("input noise density at 1 kHz", "model_noise_1khz_nv", None, "nV/rtHz"),
-    ("input noise density at 100 kHz", "model_noise_100khz_nv", None, "nV/rtHz"),
+    ("noise at OUT, 1 Hz to 100 MHz", "model_noise_out_uvrms", None, "uV rms"),
+    ("noise density at OUT, 1 kHz", "model_noise_out_1khz_nv", None, "nV/rtHz"),
+    ("noise density at OUT, 100 kHz", "model_noise_out_100khz_nv", None, "nV/rtHz"),
+    ("noise density at OUT, 1 MHz", "model_noise_out_1mhz_nv", None, "nV/rtHz"),
+    ("noise density at OUT, 5 MHz", "model_noise_out_5mhz_nv", None, "nV/rtHz"),
 )
+
+
+# each row as a user reads it; every row of the configuration needs one (a new row without it fails)
+PARAMETERS = {
+    "function_tt": "Tracking error of the staircase from power-up, typical",
+    "function_corners": "Settling of each staircase level to 1 mV, from power-up",
+    "settling": "Settling time, 2.5 V step to 1 mV",
+    "offset_trimmed": "Input offset after trim, 1.5 V, 27 C",
+    "offset_untrimmed_sigma": "Input offset before trim, sigma",
+    "offset_trimmed_cm": "Input offset after trim, INP 0.25 to 2.75 V",
+    "offset_trimmed_temp": "Input offset after trim, -40 C and 85 C",
+    "trim_range": "Trim range, each way",
+    "trim_step": "Trim step, one code",
+    "phase_margin": "Phase margin, specification's load",
+    "psrr_vdd_dc": "VDD rejection at DC",
+    "psrr_vss_dc": "VSS rejection at DC",
+    "psrr_vdd_100k": "VDD rejection at 100 kHz",
+    "psrr_vss_100k": "VSS rejection at 100 kHz",
+    "swing_high": "Output swing, drop from VDD into 10 kohm",
+    "swing_low": "Output swing, rise from VSS into 10 kohm",
+    "quiescent": "Supply current, enabled, no load current",
+    "startup": "Start-up time, power-up or enable",
+    "model_settling": "Model against transistors, settling time",
+    "output_idle": "Output stage idle current, INP 1.5 V",
+    "tracking_corners": "Tracking error of the staircase from power-up",
+    "disabled_current": "Supply current, EN low",
+    "input_p_pair_top": "Top of the P pair's input range",
+    "input_n_pair_bottom": "Bottom of the N pair's input range",
+    "input_n_itail_gm": "N pair's tail current over its Gm",
+    "input_p_itail_gm": "P pair's tail current over its Gm",
+    "output_source_drive": "Output source current, 150 mV from VDD",
+    "output_sink_drive": "Output sink current, 150 mV from VSS",
+    "dac_supply": "Trim DAC supply current",
+    "bias_zero_state": "Bias operating point against power-up",
+    "bias_parks_vfp": "Floating PMOS line parked, distance from VDD",
+    "bias_parks_vfn": "Floating NMOS line parked, distance from VSS",
+    "floating_share": "Least share of each floating-source half",
+    "replica_headroom": "Least saturation margin of the replica lines",
+    "psrr_vdd_dc_mismatch": "VDD rejection at DC over mismatch",
+    "psrr_vss_dc_mismatch": "VSS rejection at DC over mismatch",
+    "output_idle_in025": "Output stage idle current, INP 0.25 V",
+    "output_idle_in275": "Output stage idle current, INP 2.75 V",
+    "supply_edge": "Output kick from a 100 mV, 20 ns supply edge",
+    "supply_edge_recovery": "Recovery from a supply edge to 1 mV",
+    "enable_overshoot": "Output overshoot at enable",
+    "enable_rail_excursion": "Bias lines past a rail at EN edges",
+    "load_gain_margin": "Gain margin, every passive load of the set",
+    "load_phase_margin": "Phase margin, every passive load of the set",
+    "light_settling": "Settling time, 2.5 V step, 5 pF and 100 kohm on OUT",
+    "short_source": "Short-circuit current, OUT to VSS",
+    "short_sink": "Short-circuit current, OUT to VDD",
+    "short_recovery": "Recovery from a short to 1 mV",
+    "output_noise": "Output noise, 1 Hz to 100 MHz, INP 1.5 V",
+    "output_idle_mismatch": "Output stage idle current over mismatch",
+}
 
 
 class SheetError(Exception):
@@ -75,10 +133,13 @@ def number(value):
 def characteristics(rows, figures, netlists, repeated, judged):
     """The first table's Markdown lines; rows in repeated (a stretch row on another row's figure) left
     out. judged: the tool's {row or its words: (limit, status)} from table.md, for each row's limit."""
-    lines = ["| parameter | limit | min | typ | max | unit | from | note |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| parameter | row | limit | min | typ | max | unit | from | note |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, about in rows:
         if name in repeated:
             continue
+        if name not in PARAMETERS:
+            raise SheetError(f"row {name} has no parameter name in PARAMETERS")
         key = about if about in judged else name
         if key not in judged:
             raise SheetError(f"row {name} is not in the tool's table.md")
@@ -93,7 +154,7 @@ def characteristics(rows, figures, netlists, repeated, judged):
         source = "model against the extracted core" if name == "model_settling" else \
             {"extracted core": "extracted core", "schematic parts": "schematic parts", "no core": "schematic",
              "schematic": "schematic"}[netlists[name]]
-        lines.append(f"| {name} | {judged[key][0]} | {number(low)} | {number(typ)} | {number(high)} | {unit} | {source} | {note} |")
+        lines.append(f"| {PARAMETERS[name]} | {name} | {judged[key][0]} | {number(low)} | {number(typ)} | {number(high)} | {unit} | {source} | {note} |")
     return lines
 
 

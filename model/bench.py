@@ -55,8 +55,11 @@ ROOT = pathlib.Path.cwd()
 INPUT_STAGE = "circuits/ed_input.spice"     # schematic parts, read by device name (DC = drawn core's)
 OUTPUT_STAGE = "circuits/ed_output.spice"
 BAND_MV = 1.0                  # settling band
-NOISE_BAND = (1.0, 1e6)        # Hz: the noise is integrated over this band (a DAC pin's signal band)
-SWEEP_BAND = (1.0, 10e6)       # Hz: the .noise analysis's span
+# Hz: the noise at OUT is integrated over the follower's whole band; the summing nodes' noise
+# reaches OUT through the Miller capacitors up to the non-dominant poles, so it is flat to a few MHz
+NOISE_BAND = (1.0, 100e6)
+SWEEP_BAND = (1.0, 100e6)      # Hz: the .noise analysis's span
+NOISE_MARKS = ((1e3, "1khz"), (100e3, "100khz"), (1e6, "1mhz"), (5e6, "5mhz"))  # densities printed
 AGREE_BIAS = 0.01              # operating point against the power-up walk: bias within 1%
 AGREE_OUT_V = 0.1e-3           # ... and OUT within 0.1 mV
 ODE_STEP = 1e-9                # the model's time step
@@ -529,19 +532,22 @@ def noise_parts(text):
 
 
 def own_noise(folder, temp_c):
-    """(f, S_ip(f)^2) of the IP's own input-referred noise from the follower's noise.txt.
+    """(f, S_out(f)^2) of the IP's own noise at OUT from the follower's noise.txt.
 
-    S_ip(f)^2 = S_in(f)^2 - 4 k T R_source: the input source's own resistor is the bench's.
+    S_out(f)^2 = S_o(f)^2 - 4 k T R_source |H(f)|^2, H = S_o / S_in: the input source's own
+    resistor is the bench's, and reaches OUT through the follower's gain H.
     """
     data = table(folder / "noise.txt", 4)
-    own = data[:, 1] ** 2 - 4 * BOLTZMANN * (273.15 + temp_c) * decks.SOURCE_OHM
+    gain = data[:, 3] / data[:, 1]
+    own = data[:, 3] ** 2 - 4 * BOLTZMANN * (273.15 + temp_c) * decks.SOURCE_OHM * gain ** 2
     if np.any(own <= 0):
-        raise BenchError("follower: the input-referred noise is under the source resistor's own at some frequency")
+        raise BenchError("follower: the noise at OUT is under the source resistor's own at some frequency")
     return data[:, 0], own
 
 
 def noise_figures(folder, text, temp_c):
-    """The IP's input-referred noise over NOISE_BAND, and what the summary says of the estimate."""
+    """The IP's own noise at OUT over NOISE_BAND and its density at NOISE_MARKS, and what the
+    summary says of the estimate."""
     f, own = own_noise(folder, temp_c)
     parts, total = noise_parts(text)
     finite = {name: v for name, v in parts.items() if math.isfinite(v)}
@@ -550,9 +556,9 @@ def noise_figures(folder, text, temp_c):
         raise BenchError("follower: the core's poly resistors make no noise in .noise")
     rss = math.sqrt(sum(v * v for v in finite.values()))
     return {
-        "noise_uvrms": eq.integrated_noise(f, np.sqrt(own), *NOISE_BAND) * 1e6,
-        "noise_1khz_nv": float(np.sqrt(np.interp(3, np.log10(f), own))) * 1e9,
-        "noise_100khz_nv": float(np.sqrt(np.interp(5, np.log10(f), own))) * 1e9,
+        "noise_out_uvrms": eq.integrated_noise(f, np.sqrt(own), *NOISE_BAND) * 1e6,
+        **{f"noise_out_{name}_nv": float(np.sqrt(np.interp(math.log10(at), np.log10(f), own))) * 1e9
+           for at, name in NOISE_MARKS},
         "noise_core_res_share_pct": 100 * math.sqrt(sum(v * v for v in resistors)) / total,
         "noise_nan_parts": len(parts) - len(finite),
         "noise_total_vs_parts_pct": 100 * (total - rss) / rss,

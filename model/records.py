@@ -14,8 +14,8 @@ with the same environment as the model bench (model/bench.py). Steps:
                     left after the trim at 1.5 V (Pelgrom from the drawn core's areas, with each
                     term's weight at that level), before the trim, and the systematic error of
                     the loop's finite gain, V_in / (1 + A_0), A_0 interpolated between levels
-   noise.csv        f_hz, density_nv: the input-referred noise density from .noise, the input
-                    source's own resistor taken out (an estimate from a small-signal analysis)
+   noise.csv        f_hz, density_nv: the noise density at OUT from .noise, the input source's
+                    own resistor taken out (an estimate from a small-signal analysis)
 3. prints the records' summary figures as 'name = value'; exits non-zero on any failure.
 """
 

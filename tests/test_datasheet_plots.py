@@ -33,11 +33,13 @@ SUPPLY_RECOVERY_US = (0.328582, 0.311534, 0.287193, 0.341696)
 # plots_model_error.csv: trimmed sigma 0.08, 0.05, 0, 0.03, 0.11 mV at 0.25, 0.75, 1.5, 2.25, 2.75 V; untrimmed
 # 1 mV at 1.5 V; gain error largest in size at 2.25 V, -0.2 mV
 MODEL_WORST_MV, MODEL_WORST_AT_V, MODEL_UNTRIMMED_MV, MODEL_GAIN_MV = 0.33, 2.75, 1.0, 0.2
-# plots_model_noise.csv: S^2 = 25 + 1e-4 f (nV^2/Hz), 1 Hz to 10 MHz at 10 points a decade; trapezoids in f are
-# exact for it: sqrt(25 (1e6 - 1) + 0.5e-4 (1e12 - 1)) nV over 1 Hz to 1 MHz; sqrt(25.1) and sqrt(35) nV/sqrt(Hz)
-# at 1 and 100 kHz
-NOISE_UVRMS = math.sqrt(25 * (1e6 - 1) + 0.5e-4 * (1e12 - 1)) * 1e-3
-NOISE_MARKS_NV = (math.sqrt(25.1), math.sqrt(35))
+# plots_model_noise.csv: S^2 = 25 + 1e-4 f (nV^2/Hz) at OUT, 1 Hz to 100 MHz at 10 points a decade; trapezoids in
+# f are exact for it: sqrt(25 (1e8 - 1) + 0.5e-4 (1e16 - 1)) nV over 1 Hz to 100 MHz, and sqrt(25 (1e6 - 1) +
+# 0.5e-4 (1e12 - 1)) over 1 Hz to 1 MHz; sqrt(25.1), sqrt(35), sqrt(125) and sqrt(525) nV/sqrt(Hz) at 1 kHz,
+# 100 kHz, 1 MHz and 5 MHz (5 MHz lies between two points: interpolated in log f, 0.01% over)
+NOISE_UVRMS = math.sqrt(25 * (1e8 - 1) + 0.5e-4 * (1e16 - 1)) * 1e-3
+NOISE_1MHZ_UVRMS = math.sqrt(25 * (1e6 - 1) + 0.5e-4 * (1e12 - 1)) * 1e-3
+NOISE_MARKS_NV = (math.sqrt(25.1), math.sqrt(35), math.sqrt(125), math.sqrt(525))
 
 
 def loop_table():
@@ -206,7 +208,7 @@ def test_csv_table_reads_each_column_by_name():
     assert table["trimmed_sigma_mv"] == pytest.approx([0.08, 0.05, 0, 0.03, 0.11])
     assert table["gain_error_mv"][3] == pytest.approx(-0.2)
     noise = plots.csv_table((CASES / "plots_model_noise.csv").read_text(), plots.NOISE_COLUMNS, "noise.csv")
-    assert len(noise["f_hz"]) == 71 and noise["f_hz"][-1] == pytest.approx(1e7)
+    assert len(noise["f_hz"]) == 81 and noise["f_hz"][-1] == pytest.approx(1e8)
 
 
 @pytest.mark.parametrize("edit", [
@@ -249,12 +251,12 @@ def test_integrated_noise_of_a_flat_density_known_answer():
 def test_integrated_noise_known_answer_and_band():
     table = plots.csv_table((CASES / "plots_model_noise.csv").read_text(), plots.NOISE_COLUMNS, "noise.csv")
     freq, density = table["f_hz"], table["density_nv"]
-    assert plots.integrated_noise(freq, density, 1, 1e6) * 1e-3 == pytest.approx(NOISE_UVRMS, rel=1e-5)
-    assert plots.integrated_noise(freq, density, 1, 1e7) * 1e-3 > 3 * NOISE_UVRMS
+    assert plots.integrated_noise(freq, density, 1, 1e8) * 1e-3 == pytest.approx(NOISE_UVRMS, rel=1e-5)
+    assert plots.integrated_noise(freq, density, 1, 1e6) * 1e-3 == pytest.approx(NOISE_1MHZ_UVRMS, rel=1e-5)
     with pytest.raises(plots.PlotError):
         plots.integrated_noise(freq, density, 0.1, 1e6)
     with pytest.raises(plots.PlotError):
-        plots.integrated_noise(freq, density, 1, 1e8)
+        plots.integrated_noise(freq, density, 1, 1e9)
 
 
 def test_density_at_interpolates_the_power_in_log_frequency():
@@ -289,8 +291,8 @@ def test_noise_figures_known_answer(tmp_path):
     run = record_run(tmp_path)
     table, total, marks = plots.noise_data(run, (run / "command.log").read_text())
     assert total == pytest.approx(NOISE_UVRMS, rel=1e-5)
-    assert [at for at, _ in marks] == [1e3, 100e3]
-    assert [value for _, value in marks] == pytest.approx(NOISE_MARKS_NV, rel=1e-5)
+    assert [at for at, _ in marks] == [1e3, 100e3, 1e6, 5e6]
+    assert [value for _, value in marks] == pytest.approx(NOISE_MARKS_NV, rel=2e-4)
 
 
 @pytest.mark.parametrize("damage", [
@@ -317,11 +319,14 @@ def test_model_error_that_disagrees_or_is_garbled_fails(tmp_path, damage):
 
 
 @pytest.mark.parametrize("damage", [
-    ("total doubled", "command.log", "noise_uvrms = 8.66025", "noise_uvrms = 17.3205"),
-    ("total off by 0.1%", "command.log", "noise_uvrms = 8.66025", "noise_uvrms = 8.66891"),
-    ("1 kHz", "command.log", "noise_1khz_nv = 5.00999", "noise_1khz_nv = 5.91608"),
-    ("100 kHz missing", "command.log", "noise_100khz_nv = 5.91608\n", ""),
-    ("total garbled", "command.log", "noise_uvrms = 8.66025", "noise_uvrms = 8.66.025"),
+    ("total doubled", "command.log", "noise_out_uvrms = 708.872", "noise_out_uvrms = 1417.74"),
+    ("total off by 0.1%", "command.log", "noise_out_uvrms = 708.872", "noise_out_uvrms = 709.581"),
+    ("total over 1 MHz", "command.log", "noise_out_uvrms = 708.872", "noise_out_uvrms = 8.66025"),
+    ("1 kHz", "command.log", "noise_out_1khz_nv = 5.00999", "noise_out_1khz_nv = 5.91608"),
+    ("1 MHz and 5 MHz swapped", "command.log", "noise_out_1mhz_nv = 11.1803\nnoise_out_5mhz_nv = 22.9156",
+     "noise_out_1mhz_nv = 22.9156\nnoise_out_5mhz_nv = 11.1803"),
+    ("100 kHz missing", "command.log", "noise_out_100khz_nv = 5.91608\n", ""),
+    ("total garbled", "command.log", "noise_out_uvrms = 708.872", "noise_out_uvrms = 708.8.72"),
     ("zero density", "noise.csv", "\n1,5.00001\n", "\n1,0\n"),
     ("negative frequency", "noise.csv", "\n1,5.00001\n", "\n-1,5.00001\n"),
     ("band cut", "noise.csv", "\n1,5.00001\n", "\n"),
@@ -470,7 +475,8 @@ def test_whole_run_draws_seven_figures_of_640_by_400(tmp_path, capsys):
     assert "f_u 1 MHz, phase margin 63.4" in printout
     assert "trimmed offset at INP 2.75 V: +0.5 to +15 mV over 30 samples" in printout
     assert "worst 3 sigma 0.33 mV at 2.75 V; untrimmed sigma 1 mV at 1.5 V; worst gain error 0.2 mV" in printout
-    assert "8.66 uVrms over 1 Hz to 1 MHz; 5.01 nV/sqrt(Hz) at 1 kHz, 5.916 nV/sqrt(Hz) at 100 kHz" in printout
+    assert ("708.9 uVrms over 1 Hz to 100 MHz; 5.01 nV/sqrt(Hz) at 1 kHz, 5.916 nV/sqrt(Hz) at 100 kHz, "
+            "11.18 nV/sqrt(Hz) at 1 MHz, 22.92 nV/sqrt(Hz) at 5 MHz") in printout
 
 
 def test_model_figures_alone_from_a_folder_of_their_run(tmp_path, capsys):
@@ -511,8 +517,8 @@ def test_whole_run_with_a_bad_model_run_fails(tmp_path, capsys, damage, figures)
     elif damage == "no header":
         (run / "header.spice").unlink()
     elif damage == "noise disagrees":
-        (run / "command.log").write_text((run / "command.log").read_text().replace("noise_uvrms = 8.66025",
-                                                                                   "noise_uvrms = 9"))
+        (run / "command.log").write_text((run / "command.log").read_text().replace("noise_out_uvrms = 708.872",
+                                                                                   "noise_out_uvrms = 750"))
     elif damage == "no model command":
         commands = (folder / "commands").read_text().splitlines()
         (folder / "commands").write_text("\n".join(line for line in commands if "model_records" not in line))

@@ -58,8 +58,11 @@ def test_characteristics_rows_limits_and_repeats():
     judged = {"settling about": ("at most 5", "met"), "q stretch": ("at most 30", "met")}
     lines = sheet.characteristics(rows, figures, {"settling": "extracted core", "quiescent_stretch": "extracted core"},
                                   {"quiescent_stretch"}, judged)
-    assert lines[2] == "| settling | at most 5 | 0.9 | 1.4 | 2.2 | us | extracted core |  |"
+    assert lines[2] == "| Settling time, 2.5 V step to 1 mV | settling | at most 5 | 0.9 | 1.4 | 2.2 | us | extracted core |  |"
     assert len(lines) == 3
+    with pytest.raises(sheet.SheetError, match="no parameter name"):
+        sheet.characteristics([("new_row", "new about")], {"new_row": {"tt": (1.0, "V")}}, {"new_row": "extracted core"},
+                              set(), {"new about": ("at most 2", "met")})
     with pytest.raises(sheet.SheetError, match="table.md"):
         sheet.characteristics(rows, figures, {}, {"quiescent_stretch"}, {})
     with pytest.raises(sheet.SheetError, match="no figure"):

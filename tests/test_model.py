@@ -267,3 +267,29 @@ def test_tail_node_capacitance_of_both_nodes():
     still = dict(rising, tp=np.full(t.shape, 1.0))
     with pytest.raises(bench.BenchError, match="does not follow"):
         bench.tail_node_capacitance(still, "tp", "itp", ("imp1", "imp2"), rate)
+
+
+def test_own_noise_at_out_takes_the_source_resistor_out_through_the_gain(tmp_path):
+    # the source resistor's own noise at 27 C, 4 k T R: 8.14e-17 V^2/Hz
+    source = 4 * bench.BOLTZMANN * 300.15 * 5e3
+    own_in = 1e-14  # the IP's own, referred to the input (100 nV/sqrt(Hz))
+    rows = []
+    for f, gain in ((1.0, 1.0), (1e6, 1.0), (1e8, 0.5)):
+        s_in = math.sqrt(own_in + source)
+        rows.append(f"{f:g} {s_in:.10g} {f:g} {gain * s_in:.10g}")
+    (tmp_path / "noise.txt").write_text("\n".join(rows) + "\n")
+    f, own = bench.own_noise(tmp_path, 27.0)
+    assert list(f) == [1.0, 1e6, 1e8]
+    assert own == pytest.approx([own_in, own_in, 0.25 * own_in], rel=1e-6, abs=0)
+    # inoise and onoise swapped: the gain reads 2, and the source's share comes out four times too large
+    rows[2] = f"1e8 {0.5 * math.sqrt(own_in + source):.10g} 1e8 {math.sqrt(own_in + source):.10g}"
+    (tmp_path / "noise.txt").write_text("\n".join(rows) + "\n")
+    assert bench.own_noise(tmp_path, 27.0)[1][2] != pytest.approx(0.25 * own_in, rel=0.5, abs=0)
+    # noise at OUT under the source's own share
+    (tmp_path / "noise.txt").write_text(f"1 {math.sqrt(source):.10g} 1 {0.5 * math.sqrt(source):.10g}\n"
+                                        f"10 {math.sqrt(source):.10g} 10 {0.5 * math.sqrt(source):.10g}\n")
+    with pytest.raises(bench.BenchError, match="under the source"):
+        bench.own_noise(tmp_path, 27.0)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.own_noise(tmp_path, 27.0)
