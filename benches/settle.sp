@@ -9,9 +9,10 @@
 * and the row fails (a fast edge to a wrong level is not settling).
 * Also printed: t_rise_us, t_fall_us, the tracking error of each level, and the slew rate of
 * each segment (both pairs on: 0.75 -> 1.25 V rising, 2.25 -> 1.75 V falling; one pair on:
-* 2.2 -> 2.6 V rising, 0.9 -> 0.5 V falling; design review R1). The deck reads no device by
-* name; the summing-branch cascodes' currents over the same step (R4) are the block bench
-* blk_slew's.
+* 2.2 -> 2.6 V rising, 0.9 -> 0.5 V falling; design review R1), and the peak current of MP and
+* of MN on each edge, read at the output stage's supply ports VDDO and VSSO (R32: the current
+* limit must not act on this load). The deck reads no device by name; the summing-branch
+* cascodes' currents over the same step (R4) are the block bench blk_slew's.
 * Not covered: mismatch, other step sizes.
 * include every block, so that the deck also serves the drawn core's own configuration, which lists
 * ed_core alone (the sign-off tool replaces the listed blocks with its own netlists)
@@ -34,14 +35,21 @@ Rt0 0 T0 1k
 * the DAC: 20 ns edges behind 5 kohm
 Vin in0 0 pwl(0 0.25 35u 0.25 35.02u 2.75 55u 2.75 55.02u 0.25)
 Rin in0 INP 5k
-X1 VDD VSS EN T5 T4 T3 T2 T1 T0 INP OUT OUT ensign_drive
+* the IP from its blocks, wired as circuits/ensign_drive.spice wires them, with the output stage's
+* supply ports VDDO and VSSO on 0 V ammeters (MP's and MN's currents, read at ports that survive
+* extraction; current into VDDO and out of VSSO positive)
+Vaddo VDD vddo 0
+Vavsso vsso VSS 0
+xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+xcore VDD VSS vddo vsso INP OUT pb pc nc nb vfp vfn vap van SNL SNR OUT ENI ENB ed_core
+xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 * spec load, returned to the bench ground
 Rls OUT ol 300
 Cl ol 0 50p
 Rl OUT 0 10k
 .control
 set num_threads=1
-save v(out) v(inp)
+save v(out) v(inp) vaddo#branch vavsso#branch
 tran 10n 75.2u 0 10n uic
 * ---- tracking at the end of each level: before the step, end of each hold
 let trk = abs(v(out) - v(inp))
@@ -73,6 +81,15 @@ let slew_rise_two_vus = 0.5/(tr2 - tr1)/1e6
 let slew_rise_one_vus = 0.4/(tr4 - tr3)/1e6
 let slew_fall_two_vus = 0.5/(tf2 - tf1)/1e6
 let slew_fall_one_vus = 0.4/(tf4 - tf3)/1e6
+* ---- peak current of MP and of MN on each edge (the current limit must not act, R32)
+meas tran ipr_a max vaddo#branch from=35u to=55u
+meas tran inr_a max vavsso#branch from=35u to=55u
+meas tran ipf_a max vaddo#branch from=55u to=75u
+meas tran inf_a max vavsso#branch from=55u to=75u
+let ip_peak_rise_ma = 1000*ipr_a
+let in_peak_rise_ma = 1000*inr_a
+let ip_peak_fall_ma = 1000*ipf_a
+let in_peak_fall_ma = 1000*inf_a
 echo "t_rise_us = $&t_rise_us"
 echo "t_fall_us = $&t_fall_us"
 echo "track_err_mv = $&track_err_mv"
@@ -80,6 +97,10 @@ echo "slew_rise_two_vus = $&slew_rise_two_vus"
 echo "slew_rise_one_vus = $&slew_rise_one_vus"
 echo "slew_fall_two_vus = $&slew_fall_two_vus"
 echo "slew_fall_one_vus = $&slew_fall_one_vus"
+echo "ip_peak_rise_ma = $&ip_peak_rise_ma"
+echo "in_peak_rise_ma = $&in_peak_rise_ma"
+echo "ip_peak_fall_ma = $&ip_peak_fall_ma"
+echo "in_peak_fall_ma = $&in_peak_fall_ma"
 if track_err_mv > 1
   echo "settle: OUT misses INP by more than 1 mV at the end of a level; no settling figure"
 else

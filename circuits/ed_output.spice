@@ -43,6 +43,43 @@ XMN8 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58
 XMN9 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN10 OUT GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* limit the output current (design review R23, R32): MP 3.2 to 4.1 mA, MN 3.0 to 3.9 mA over the
+* corners (short bench), over 3x their peaks on the spec load's edges (0.92 mA at ff_hot)
+* sense MP: four W=1 L=1 fingers in series (W/L 1/4, about 1/384 of MP's 96), gate on GP; its
+* copy of MP's current returns to OUT through RSP, so the copy sees MP's own drain level in
+* saturation and in triode alike (no false limit near the top rail). 1/384 keeps its idle
+* share near 0.03 uA and its gate area (4 um2) a twenty-fourth of MP's on GP
+XMPS1 xps1 GP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS2 xps2 GP xps1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS3 xps3 GP xps2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPS4 XP GP xps3 VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RSP about 105 kohm (res_high_po W=0.5 L=162): MLP on at 0.93 V across it, 9 uA of copy and
+* 3.6 mA of MP at tt; its rise at the slow corners offsets the threshold's, so the limit spans
+* only 3.2 (ss_hot) to 4.1 mA (ff_cold)
+XRSP XP OUT VSS sky130_fd_pr__res_high_po W=0.5 L=162
+* MLP: one NMOS unit finger, source on OUT; off (its gate a few mV over OUT) until the copy's
+* drop nears its threshold, so the limit draws nothing below it. The body at VSS raises its
+* threshold as OUT rises, so the limit only loosens away from a short to VSS
+XMLP YP XP OUT VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MLPD/MLPM: unit PMOS fingers, 1:1, turn MLP's current round into GP; a few uA outweigh the
+* first stage's pull on GP, so MP is held where its copy meets the threshold
+XMLPD YP YP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLPM GP YP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sense MN: four W=1 L=1 NMOS fingers in series (W/L 1/4, 1/160 of MN's 40), gate on GN, its
+* copy drawn from OUT through RSN; idle share near 0.06 uA
+XMNS1 xns1 GN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS2 xns2 GN xns1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS3 xns3 GN xns2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS4 XN GN xns3 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* RSN about 53 kohm (res_high_po W=0.5 L=82): MLN on at 1.2 V across it, 23 uA of copy and
+* 3.4 mA of MN at tt; 3.0 (ss_hot) to 3.9 mA (ff_cold)
+XRSN OUT XN VSS sky130_fd_pr__res_high_po W=0.5 L=82
+* MLN: one PMOS unit finger, source on OUT, n-well at VDD (no body effect with OUT shorted to
+* VDD; the limit loosens as OUT falls); MLND/MLNM, 1:1 NMOS unit fingers, pull GN down
+XMLN YN XN OUT VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLND YN YN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLNM GN YN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * compensate: Miller capacitors from OUT to the summing nodes (the folded cascodes' sources, as
 * Ahuja), each through a zero resistor
 * MIM 18 x 18 um, about 0.66 pF each: f_u about 2 MHz at 1.5 V (tt), and slew I_tail/Cc near
