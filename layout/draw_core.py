@@ -38,6 +38,7 @@ IMP_X = 0.15         # implant past a strip's ends: merges at STRIP_GAP
 HVNTM = 0.185        # hvntm.3 around n+ diffusion
 HVI = 0.185          # hvdifftap.22 0.18
 STRIP_GAP = 0.3      # hvdifftap.15a: diffusion of two strips side by side
+WIDE_END = 0.1       # more room beside a strip's end column of CURRENT_M1 (m1.2 to its neighbour)
 RING_GAP = {"n": 0.37, "p": 0.28}  # diffusion to ring tap: hvdifftap.15b; p: nsd/psd.7
 RING_W = 0.29        # tap ring: licon.1 + 2 x 0.06
 TAP_CUT = 0.12       # licon.7: tap past licon along the ring
@@ -67,9 +68,16 @@ MIM_CLEAR = 1.6      # other met3 to capm (Magic 1.34), and via3 to capm
 # routing: met2 tracks in each band's channels, met3 columns across bands
 TRACK_W = 0.26       # met2 (m2.1 0.14)
 TRACK_SP = 0.25      # between the widest pads of two tracks (m2.2 0.14)
+TRACK_SLOT = 0.37    # a track's height in its channel: the widest via pad on it (via2's)
 COLUMN_W = 0.4       # met3 (m3.1 0.3)
 COLUMN_SP = 0.45     # between the pads of two columns (m3.2 0.3)
-WIDE = {"OUT": 1.0, "VDDO": 1.0, "VSSO": 1.0, "VDD": 0.6, "VSS": 0.6}  # the output current's nets
+# the output current's nets, sized for the current limit's 5 mA at most (the kit's average limits
+# at Tj 90 C: met1 and met2 2.8 mA/um, met3 6.8 mA/um, via1 0.29 mA, via2 0.48 mA a cut): 2 um
+# met2 tracks and met3 columns; each device column on them 0.7 um of met1 (MN's drains carry
+# 1 mA each) with 2 x 2 via1 to its track, 3 x 4 via2 to the column
+WIDE = {"OUT": 2.0, "VDDO": 2.0, "VSSO": 2.0, "VDD": 0.6, "VSS": 0.6}
+CURRENT_NETS = ("OUT", "VDDO", "VSSO")
+CURRENT_M1 = 0.7
 CHANNEL_EDGE = 0.4   # ring's met1 to the nearest track pad
 REGION_GAP = 2.0     # outer box to outer box: hvnwell.8 between n-wells, hvi.2a otherwise
 BAND_GAP = 2.0
@@ -133,8 +141,9 @@ def mos_strip(cell, kind, w, l, sd_nets, gate_nets, x0, y0):
         cuts(cell, "licon", c - CUT / 2, y0 + DIFF_CUT, c + CUT / 2, y0 + w - DIFF_CUT)
         rect(cell, "li", c - CUT / 2, y0 + DIFF_CUT - LI_CUT, c + CUT / 2, y0 + w - DIFF_CUT + LI_CUT)
         cuts(cell, "mcon", c - CUT / 2, y0 + M1_CUT, c + CUT / 2, y0 + w - M1_CUT, space=MCON_SP)
-        rect(cell, "met1", c - SD_M1 / 2, y0, c + SD_M1 / 2, y0 + w)
-        pins.append(Pin(net, "top", g(c), g(y0 + w)))
+        width = CURRENT_M1 if net in CURRENT_NETS else SD_M1
+        rect(cell, "met1", c - width / 2, y0, c + width / 2, y0 + w)
+        pins.append(Pin(net, "top", g(c), g(y0 + w), width=width))
     # Head each gate below the diffusion
     heads = []
     cy0, cy1 = y0 - pc - CUT, y0 - pc
@@ -153,11 +162,19 @@ def mos_strip(cell, kind, w, l, sd_nets, gate_nets, x0, y0):
     # Open the nitride over the poly contacts
     rect(cell, "npc", heads[0][0] - NPC_CUT, cy0 - NPC_CUT, heads[-1][1] + NPC_CUT, cy1 + NPC_CUT)
     # Implant and mark thick oxide
-    rect(cell, "nsdm" if kind == "n" else "psdm", x0 - IMP_X, y0 - IMP, x1 + IMP_X, y0 + w + IMP)
+    left, right = end_room(sd_nets[0]), end_room(sd_nets[-1])
+    rect(cell, "nsdm" if kind == "n" else "psdm", x0 - IMP_X - left, y0 - IMP, x1 + IMP_X + right, y0 + w + IMP)
     if kind == "n":
-        rect(cell, "hvntm", *grow(diff, HVNTM))
+        box = grow(diff, HVNTM)
+        rect(cell, "hvntm", box[0] - left, box[1], box[2] + right, box[3])
     rect(cell, "hvi", x0 - HVI, pad[0], x1 + HVI, y0 + w + HVI)
-    return pins, (x0 - RING_GAP[kind], pad[0], x1 + RING_GAP[kind], y0 + w)
+    return pins, (x0 - RING_GAP[kind] - end_room(sd_nets[0]), pad[0],
+                  x1 + RING_GAP[kind] + end_room(sd_nets[-1]), y0 + w)
+
+
+def end_room(net):
+    # Keep a wide end column clear of the next strip's or the ring's metal
+    return WIDE_END if net in CURRENT_NETS else 0.0
 
 
 def res_segment(cell, w, l, x0, y0, bottom_net, top_net):
@@ -338,28 +355,34 @@ def alternating(first, second, gate, count, w=4, l=1):
 MIRROR_ORDER = "ABBAABBAAB"  # 10 + 10 unit pairs about a common centre
 
 BANDS = [
+    # output NMOS: the class-AB driver NMOS | MN, its disable pull and park, the current limit's
+    # sense copy, threshold device and mirror on the output stage's substrate VSSO
+    [("drive_n", "n", "VSS", [alternating("GN", "GP", "van", 16)]),
+     ("out_n", "n", "VSSO", [
+        fingers("VSSO", "GN", "OUT", 10),
+        ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"]),
+        ("mos", 1, 1, ["VSSO", "xns1", "xns2", "xns3", "XN"], ["GN"] * 4),
+        ("mos", 4, 1, ["YN", "VSSO", "GN"], ["YN", "YN"]),
+        ("mos", 4, 1, ["YP", "OUT"], ["XP"])])],
     # bottom summing mirror: MBL (SNL) and MBR (SNR), 10 + 10 units W=12 L=8
     [("mirror_n", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ORDER))],
-    # N tail, folding cascodes, floating NMOS half, class-AB driver NMOS, summing-node clamps |
-    # output NMOS on VSSO
+    # N tail, folding cascodes, floating NMOS half, summing-node clamps
     [("fold_n", "n", "VSS", [
         ("mos", 4, 4, ["VSS", "VSS", "tn", "VSS", "tn", "tn"], ["VSS", "nb", "nb", "nb", "tn"]),
         ("mos", 12, 1, ["SNL", "SNL", "FLB", "SNL"], ["SNL", "nc", "nc"]),
         ("mos", 12, 1, ["SNR", "GN", "SNR", "SNR"], ["nc", "nc", "SNR"]),
         alternating("FLB", "FLT", "vfn", 6),
-        alternating("GN", "GP", "van", 16),
-        ("mos", 1, 20, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])]),
-     ("out_n", "n", "VSSO", [
-        fingers("VSSO", "GN", "OUT", 10),
-        ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"])])],
-    # N pair MN1 (INP) and MN2 (INN), units of two W=10 L=2 fingers, A B B A | degeneration
+        ("mos", 1, 20, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])])],
+    # N pair MN1 (INP) and MN2 (INN), units of two W=10 L=2 fingers, A B B A
     [("pair_n", "n", "VSS", pair("n", 10, 2, [("sn1", "SPR", "INP"), ("sn2", "SPL", "INN"),
                                              ("sn2", "SPL", "INN"), ("sn1", "SPR", "INP")]))],
     # degeneration RN1 (a), RN2 (b), RP1 (c), RP2 (d), 4 x 18.5 um each, interleaved | zero
-    # resistors RZP, RZN (5 x 22 um each) on the output stage's substrate VSSO
+    # resistors RZP, RZN (5 x 22 um each) and the current limit's sense resistors RSP (9 x 18 um)
+    # and RSN (4 x 20.5 um) on the output stage's substrate VSSO
     [("degeneration", "n", "VSS", series(0.5, 18.5, "abbaabbacddccddc",
                                          {"a": ("sn1", "tn"), "b": ("sn2", "tn"), "c": ("sp1", "tp"), "d": ("sp2", "tp")})),
-     ("zero", "n", "VSSO", series(1, 22, "PPPPPNNNNN", {"P": ("SPR", "SPRZ"), "N": ("SNR", "SNRZ")}))],
+     ("zero", "n", "VSSO", series(1, 22, "PPPPPNNNNN", {"P": ("SPR", "SPRZ"), "N": ("SNR", "SNRZ")})
+      + series(0.5, 18, "sssssssss", {"s": ("XP", "OUT")}) + series(0.5, 20.5, "nnnn", {"n": ("OUT", "XN")}))],
     # P pair MP1 (INP) and MP2 (INN) in their own well on tp, A B B A A B B A | floating PMOS half
     [("pair_p", "p", "tp", pair("p", 10, 2, [("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
                                                    ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP"),
@@ -368,18 +391,23 @@ BANDS = [
      ("float_p", "p", "FLT", [alternating("FLT", "FLB", "vfp", 6)])],
     # top summing mirror: MTL (SPL) and MTR (SPR)
     [("mirror_p", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ORDER))],
-    # P tail, folding cascodes, class-AB driver PMOS | output PMOS on VDDO
+    # P tail, folding cascodes
     [("fold_p", "p", "VDD", [
         ("mos", 12, 8, ["VDD", "VDD", "tp", "VDD", "tp", "tp"], ["VDD", "pb", "pb", "pb", "tp"]),
         ("mos", 12, 1, ["SPL", "SPL", "FLT", "SPL"], ["SPL", "pc", "pc"]),
-        ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"]),
-        alternating("GP", "GN", "vap", 8)]),
+        ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"])])],
+    # output PMOS: the class-AB driver PMOS | MP, its disable pull and park, the current limit's
+    # sense copy, mirror and threshold device in the output stage's well VDDO
+    [("drive_p", "p", "VDD", [alternating("GP", "GN", "vap", 8)]),
      ("out_p", "p", "VDDO", [
         fingers("VDDO", "GP", "OUT", 24),
-        ("mos", 1, 0.5, ["GP", "VDDO", "SPR"], ["ENI", "ENI"])])],
+        ("mos", 1, 0.5, ["GP", "VDDO", "SPR"], ["ENI", "ENI"]),
+        ("mos", 1, 1, ["VDDO", "xps1", "xps2", "xps3", "XP"], ["GP"] * 4),
+        ("mos", 4, 1, ["YP", "VDDO", "GP"], ["YP", "YP"]),
+        ("mos", 4, 1, ["YN", "OUT"], ["XN"])])],
 ]
 PORTS = "VDD VSS VDDO VSSO INP INN pb pc nc nb vfp vfn vap van SNL SNR OUT ENI ENB".split()
-CAP_BANDS = (4, 5)         # the Miller capacitors sit right of these bands, above the zero resistors
+CAP_BANDS = (5, 6)         # the Miller capacitors sit right of these bands, above the zero resistors
 CAP_SIDE = 18.0            # 18 x 18 um each (ed_output: XCCP, XCCN)
 CAP_NETS = ("SPRZ", "SNRZ")  # each one's top plate; both bottom plates on OUT
 
@@ -393,16 +421,18 @@ def place_items(cell, kind, items, x0):
         if item[0] == "mos":
             _, w, l, sd, gates = item
             if last is None:
-                x += RING_GAP[kind]
+                x += RING_GAP[kind] + end_room(sd[0])
             elif last == "res":
-                x += RES_RING
+                x += RES_RING + end_room(sd[0])
             elif last == "mos":
-                x += STRIP_GAP
+                x += STRIP_GAP + end_room(previous) + end_room(sd[0])
             p, box = mos_strip(cell, kind, w, l, sd, gates, g(x), 0)
-            x = box[2] - RING_GAP[kind]
+            x = box[2] - RING_GAP[kind] - end_room(sd[-1])
+            previous = sd[-1]
         else:
             _, w, l, segments = item
-            x += RES_RING
+            # a resistor beside another at the segments' own gap, so that their rpm and psdm merge
+            x += RES_GAP if last == "res" else RES_RING
             p, box = [], None
             for k, (lower, upper) in enumerate(segments):
                 seg_pins, seg_box = res_segment(cell, w, l, g(x + k * (w + RES_GAP)), -0.7, lower, upper)
@@ -430,7 +460,7 @@ class Channel:
         # Give each net a track, nearest the devices first
         at = self.edge
         for net in nets:
-            size = max(WIDE.get(net, TRACK_W), 0.37)
+            size = max(WIDE.get(net, TRACK_W), TRACK_SLOT)
             self.y[net] = g(at + self.direction * size / 2)
             at += self.direction * (size + TRACK_SP)
         return at - self.direction * TRACK_SP
@@ -571,13 +601,16 @@ def main(path):
                 y = channel.y[net] + b["dy"]
                 w = WIDE.get(net, TRACK_W)
                 ends = [p.x for p in pins] + ([column[net]] if net in column else [])
-                wire(top, "met2", min(ends), y, max(ends), y, w)
+                # as tall as its slot, so that a via pad beside another leaves no notch
+                wire(top, "met2", min(ends), y, max(ends), y, max(w, TRACK_SLOT))
                 for p in pins:
                     if p.side != "ring":
                         wire(top, "met1", p.x, p.y + b["dy"], p.x, y, max(p.width, SD_M1))
-                    via_stack(top, p.x, y, "met1", "met2")
+                    wide = net in CURRENT_NETS and p.side != "ring"
+                    via_stack(top, p.x, y, "met1", "met2", nx=1 + wide, ny=1 + wide)
                 if net in column:
-                    via_stack(top, column[net], y, "met2", "met3", nx=1 + (w >= 0.6), ny=1 + (w >= 1.0))
+                    nx, ny = (3, 4) if net in CURRENT_NETS else (1 + (w >= 0.6), 1)
+                    via_stack(top, column[net], y, "met2", "met3", nx=nx, ny=ny)
 
     # Draw the columns; ports run to the top edge and carry their labels there
     for net, x in column.items():
