@@ -55,6 +55,14 @@ XCCN SNRZ OUT sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 * full-scale step overshot 15.7 mV at ff_hot, and EN's rise moved OUT past its level by as much
 XRZP SPR SPRZ VSS sky130_fd_pr__res_high_po W=1 L=110
 XRZN SNR SNRZ VSS sky130_fd_pr__res_high_po W=1 L=110
+* bypass each zero resistor: MIM 12 x 12 um, about 0.30 pF, so that above 1/(2 pi Rz Cb), about
+* 15 MHz, the Miller path is capacitive again (Cc in series with Cb, 0.20 pF). Without it a light
+* load straight on OUT (5 pF with 5 kohm at INP 1.5 V) left the loop gain at +1.3 dB (tt) and
+* +5.3 dB (ss_cold) at its -180 degree crossing near 25 MHz, where Rz made the path resistive and
+* the gate and load capacitances formed a pair of high Q (design review R25); the zero moves from
+* near 7 to 4.8 MHz, and the full-scale overshoot, the supply edge and PSRR do not move
+XCBP SPR SPRZ sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XCBN SNR SNRZ sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 * disable pulls: minimum devices, they only hold the parked gates (no current once parked)
 XMPOFF GP ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -315,6 +315,45 @@ bench, ibias_final_ua_*, whole sign-off run of commit 81c6264):
   under the edge's size would need the Miller capacitors returned to a node that follows
   neither rail; that was not tried.
 
+## Light loads straight on OUT rang (design review R25)
+- Seen: with 5 pF and 5 kohm straight on OUT at INP 1.5 V the loop gain peaked +2.2 dB near
+  25 MHz (tt); least gain margin over the load set -1.30 dB tt, -5.28 dB ss_cold, +0.11 dB
+  ss_hot, -1.18 dB ff_cold, +4.14 dB ff_hot, each with that load. The loads bench on the
+  schematic, `signoff sim signoff/ensign_drive.toml loads --corner C --schematic`, on the
+  circuits of commit b0be3f6.
+- Cause: above 1/(2 pi Cc Rz) the Miller path is Rz alone. The output gate's and the load's
+  capacitances then make two integrators in the output stage's own loop (OUT, Cc, Rz, summing
+  node, cascode, GP, MP), a pair near sqrt(gm_MP / (Rz C_G C_L)) with little damping; the load's
+  current raises gm_MP and the pair's Q.
+- Tried (tt, INP 1.5 and 2.75 V, a reduced load set): Rz of 10 kohm gave 6.25 dB, 19 kohm
+  1.73 dB, 51 kohm -1.43 dB, 80 kohm -0.80 dB; a smaller Rz also cost the 20 pF case phase
+  (46 degrees at ff_cold with 6 kohm). Larger Miller capacitors raised the peak: 22 um -4.8 dB,
+  26 um unstable.
+- Fix: a 12 x 12 um MIM (about 0.30 pF) across each zero resistor, so the path is capacitive
+  again above about 15 MHz. Every load but 50 pF straight on OUT then keeps at least 9.2 dB
+  and 49.6 degrees at every corner and level (the loads bench at the five corners, schematic).
+  Supply edge, PSRR at 100 kHz, settling and the phase margin row are unchanged within 0.5%
+  or better; the enable overshoot at ff_hot fell from 6.19 to 4.57 mV.
+
+## 50 pF straight on OUT: phase margin 25 to 38 degrees (rows load_phase_margin, load_gain_margin)
+- Seen: with the bypass above, 50 pF straight on OUT at INP 1.5 V gives 32.5 degrees at tt,
+  33.7 ss_cold, 37.8 ss_hot, 25.3 ff_cold, 27.7 ff_hot, and 5.70 dB of gain margin at ff_cold
+  with 100 kohm beside it. The loads bench at the five corners, schematic.
+- Cause: the output stage's second pole, about gm_out Cc / (C_G C_L) with the idle current's
+  gm, falls to 2-3 MHz with 50 pF, next to f_u (2.1 to 2.8 MHz at INP 1.5 V). Their ratio goes
+  as Cc^2 gm_out / (Gm1 C_G C_L); Cc is the only term in the compensation.
+- Tried:
+  1. Miller capacitors of 22 x 22 um (0.98 pF): 60.5 degrees at tt, but 20 x 20 um already
+     leaves PSRR at 100 kHz at 29.16 dB (ss_hot) against the 30 dB stretch row.
+  2. The zero resistor from 6 to 70 kohm, with the bypass (ff_cold): 27.0, 27.2, 25.3 (35 kohm)
+     and 14.9 degrees; the zero does not act where the output stage's loop is under unity gain.
+  3. Capacitors from VDD to SNR and from VSS to SPR (18 um), to cancel each rail's path through
+     the Miller capacitors so that they could grow: PSRR at 100 kHz did not move (30.95 dB
+     against 30.87 dB at ss_hot). Removed.
+- Open: the rows miss at every corner. A fix needs a higher second pole outside the
+  compensation: more idle current in MP and MN, less gate capacitance, or a larger input Gm
+  with larger Miller capacitors.
+
 ## Stretch rows: quiescent current and supply rejection at 100 kHz
 - Quiescent current (30 uA stretch, tt). Attempt 1: the class-AB driver at 16 and 8 fingers
   (the idle current from 11.1 to 10.3 uA at tt, the replica stacks at 0.5 uA): 29.8 uA at tt
