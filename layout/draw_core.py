@@ -410,6 +410,9 @@ PORTS = "VDD VSS VDDO VSSO INP INN pb pc nc nb vfp vfn vap van SNL SNR OUT ENI E
 CAP_BANDS = (5, 6)         # the Miller capacitors sit right of these bands, above the zero resistors
 CAP_SIDE = 18.0            # 18 x 18 um each (ed_output: XCCP, XCCN)
 CAP_NETS = ("SPRZ", "SNRZ")  # each one's top plate; both bottom plates on OUT
+BYPASS_SIDE = 12.0         # 12 x 12 um each (XCBP, XCBN), above the Miller capacitor whose zero resistor it bypasses
+BYPASS_NETS = ("SPR", "SNR")  # each one's top plate; its bottom plate on the Miller capacitor's top plate net
+BYPASS_LIFT = 3.8          # capm to capm upwards: a via3 array between, MIM_CLEAR from both
 
 
 # ---- placement ------------------------------------------------------------------------------
@@ -567,12 +570,15 @@ def main(path):
         bands.append(b)
     width = max(b["box"][2] for b in bands)
 
-    # Place the Miller capacitors right of the bands they sit beside, side by side
+    # Place the Miller capacitors right of the bands they sit beside, side by side, each with its
+    # zero resistor's bypass above it
     low = min(bands[i]["box"][1] + bands[i]["dy"] for i in CAP_BANDS)
     high = max(bands[i]["box"][3] + bands[i]["dy"] for i in CAP_BANDS)
     cx = g(width + 6.0)
-    cy = g((low + high - CAP_SIDE) / 2)
+    cy = g((low + high - CAP_SIDE - BYPASS_LIFT - BYPASS_SIDE) / 2)
     caps = [mim_cap(top, CAP_SIDE, CAP_SIDE, cx + k * (CAP_SIDE + MIM_GAP), cy) for k in range(2)]
+    bypasses = [mim_cap(top, BYPASS_SIDE, BYPASS_SIDE, g(cap["capm"][0] + (CAP_SIDE - BYPASS_SIDE) / 2),
+                        g(cap["capm"][3] + BYPASS_LIFT)) for cap in caps]
     right = caps[1]["m3"][2]
     # the top plates' vias, below the capacitors by the clearance to capm
     plate_via_y = cy - MIM_CLEAR - 0.5
@@ -612,6 +618,10 @@ def main(path):
                     nx, ny = (3, 4) if net in CURRENT_NETS else (1 + (w >= 0.6), 1)
                     via_stack(top, column[net], y, "met2", "met3", nx=nx, ny=ny)
 
+    # the bypasses' top-plate straps: SPR's at its capacitor's middle, SNR's above the row
+    strap_y = {BYPASS_NETS[0]: (bypasses[0]["capm"][1] + bypasses[0]["capm"][3]) / 2,
+               BYPASS_NETS[1]: bypasses[1]["m3"][3] + 2.0}
+
     # Draw the columns; ports run to the top edge and carry their labels there
     for net, x in column.items():
         ys = [bands[i][side].y[net] + bands[i]["dy"] for i, side in tracks[net]]
@@ -623,17 +633,34 @@ def main(path):
             # End below the capacitors: a column through a bottom plate would short it to OUT
             assert hi < plate_via_y, f"{net}'s track lies beside the capacitors"
             hi = plate_via_y
+        if net in BYPASS_NETS:
+            # Reach up to the bypass's strap (below)
+            hi = max(hi, strap_y[net] + 0.5)
         wire(top, "met3", x, lo, x, hi, WIDE.get(net, COLUMN_W))
 
-    # Wire the capacitors: each top plate down to its net's column, both bottom plates to OUT
+    # Wire the capacitors: each top plate down to its net's column, both bottom plates to OUT by
+    # met3 bridges at mid-height
     for k, cap in enumerate(caps):
         x, y = column[CAP_NETS[k]], plate_via_y
         wire(top, "met4", x, y, x, cap["m4"][1] + 1.0, 1.0)
         via_stack(top, x, y, "met3", "met4", nx=2, ny=2)
-        tab = (cap["m3"][0] + cap["m3"][2]) / 2
-        wire(top, "met3", tab, cap["m3"][3], tab, cap["m3"][3] + 3.0, 2.0)
-    bar = caps[0]["m3"][3] + 3.0
-    wire(top, "met3", column["OUT"], bar, (caps[1]["m3"][0] + caps[1]["m3"][2]) / 2, bar, 1.0)
+    middle = cy + CAP_SIDE / 2
+    wire(top, "met3", column["OUT"], middle, caps[0]["m3"][0] + 1.0, middle, WIDE["OUT"])
+    wire(top, "met3", caps[0]["m3"][2] - 1.0, middle, caps[1]["m3"][0] + 1.0, middle, WIDE["OUT"])
+
+    # Wire the bypasses: each bottom plate down to the Miller capacitor's top plate by a via3 array
+    # between them, each top plate by a met4 strap to its net's column (SNR's over the row)
+    for k, (cap, bypass) in enumerate(zip(caps, bypasses)):
+        x = column[CAP_NETS[k]]
+        y = cap["capm"][3] + MIM_CLEAR + 0.3
+        wire(top, "met4", x, cap["m4"][3] - 1.0, x, y, 1.0)
+        via_stack(top, x, y, "met3", "met4", nx=2, ny=2)
+        wire(top, "met3", x, y, x, bypass["m3"][1], 1.0)
+        net, mid = BYPASS_NETS[k], (bypass["m4"][0] + bypass["m4"][2]) / 2
+        if strap_y[net] > bypass["m4"][3]:
+            wire(top, "met4", mid, bypass["m4"][3] - 1.0, mid, strap_y[net], 1.0)
+        wire(top, "met4", column[net], strap_y[net], mid, strap_y[net], 1.0)
+        via_stack(top, column[net], strap_y[net], "met3", "met4")
 
     # Write the layout and say its size
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
