@@ -13,10 +13,8 @@
 *   pb_v pc_v nc_v nb_v vfp_v vfn_v idac_v   the lines; st_v the start-up node ST (low = off)
 *   i_on_ua        ed_bias's supply current, averaged over 55..59.9 us
 *   vfp_rail_v vap_rail_v vfn_rail_v van_rail_v   R20: each replica line's distance from the
-*                  rail of its feeding device (vfp, vap from VSS; vfn, van from VDD; op);
-*                  vfp_sink_margin_v, vap_sink_margin_v,
-*                  vfn_source_margin_v, van_source_margin_v: Vds - Vdsat of the upper device
-*                  that feeds the line; replica_margin_v the least of the four
+*                  rail of its feeding device (vfp, vap from VSS; vfn, van from VDD; op), probed
+*                  at ed_core's level (the lines are made in its ed_lines)
 *   ib_op_ua       ib_ua of an operating point (op) with VDD and EN at their DC values; R10:
 *                  ib_op_dev_pct, its deviation from ib_ua, is printed only within 1%
 *   t_bias90_us    from the start of the ramp until ib_ua last crosses 90% of its 59.9 us value;
@@ -24,8 +22,8 @@
 *   i_off_na       ed_bias's supply current with EN low
 *   *_park_mv      R6: each line's distance from the rail it parks on, EN low (pb, pc, idac, vfp
 *                  below VDD; nb, nc, vfn above VSS); a line more than 50 mV away prints none
-* rbs, ST, XMBN1, XMVP1, XMVAP1, XMVN1 and XMVAN1 are read by their schematic names; they move
-* to port-level measures if ed_bias is drawn.
+* rbs and XMBN1 are read by their schematic names; they move to port-level measures if ed_bias
+* is drawn.
 * Not covered: an op started from the zero state (a .nodeset would also seed the uic transient;
 * the startup bench's EN-after-power-up case starts the IP from it), the slow (1 ms) ramp and
 * re-enable (startup bench), supply steps and noise, mismatch, EN toggling faster than the
@@ -45,8 +43,8 @@ Rt2 0 T2 1k
 Rt1 0 T1 1k
 Rt0 0 T0 1k
 Vin INP 0 dc 1.5
-XB VDDB 0 EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
-XC VDD 0 VDD 0 INP OUT pb pc nc nb vfp vfn vap van SNL SNR OUT ENI ENB ed_core
+XB VDDB 0 EN pb pc nc nb idac ENI ENB ST ed_bias
+XC VDD 0 VDD 0 INP OUT pb pc nc nb SNL SNR OUT ENI ENB ST ed_core
 XT VDD 0 T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 Rls OUT ol 300
 Cl ol 0 50p
@@ -57,36 +55,20 @@ set num_threads=1
 op
 let ib_op_ua = 1e6*@m.xb.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 set pop = $curplot
-* replica lines (design review R20): each line's distance from the rail its stack hangs on,
-* and the saturation margin (Vds - Vdsat) of the upper of the two series devices that feed
-* it (the lower one is the other half of one long device and sits in triode by design)
+* replica lines (design review R20), made in the core (ed_lines) and probed at ed_core's level:
+* each line's distance from the rail its stack hangs on (their sinks' and sources' saturation
+* margins are blk_input's, which holds ed_lines as a schematic part)
 let vdd_op = v(vdd)
-let vfp_rail_v = v(vfp)
-let vap_rail_v = v(vap)
-let vfn_rail_v = vdd_op - v(vfn)
-let van_rail_v = vdd_op - v(van)
-let m1 = v(vfp) - v(xb.xsvp) - @m.xb.xmvp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let vfp_sink_margin_v = m1
-let m1 = v(vap) - v(xb.xsap) - @m.xb.xmvap1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let vap_sink_margin_v = m1
-let m1 = v(xb.xsvn) - v(vfn) - @m.xb.xmvn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let vfn_source_margin_v = m1
-let m1 = v(xb.xsan) - v(van) - @m.xb.xmvan1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let van_source_margin_v = m1
-let ma = (vfp_sink_margin_v + vap_sink_margin_v - abs(vfp_sink_margin_v - vap_sink_margin_v))/2
-let mb = (vfn_source_margin_v + van_source_margin_v - abs(vfn_source_margin_v - van_source_margin_v))/2
-let replica_margin_v = (ma + mb - abs(ma - mb))/2
+let vfp_rail_v = v(xc.vfp)
+let vap_rail_v = v(xc.vap)
+let vfn_rail_v = vdd_op - v(xc.vfn)
+let van_rail_v = vdd_op - v(xc.van)
 echo "vfp_rail_v = $&vfp_rail_v"
 echo "vap_rail_v = $&vap_rail_v"
 echo "vfn_rail_v = $&vfn_rail_v"
 echo "van_rail_v = $&van_rail_v"
-echo "vfp_sink_margin_v = $&vfp_sink_margin_v"
-echo "vap_sink_margin_v = $&vap_sink_margin_v"
-echo "vfn_source_margin_v = $&vfn_source_margin_v"
-echo "van_source_margin_v = $&van_source_margin_v"
-echo "replica_margin_v = $&replica_margin_v"
 * ---- power-up, enabled, then EN low --------------------------------------------------------
-save v(vdd) v(pb) v(pc) v(nc) v(nb) v(vfp) v(vfn) v(vap) v(van) v(idac) v(xb.rbs) v(xb.st) i(vam) @m.xb.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdd) v(pb) v(pc) v(nc) v(nb) v(xc.vfp) v(xc.vfn) v(xc.vap) v(xc.van) v(idac) v(xb.rbs) v(st) i(vam) @m.xb.xmbn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 20n 100u 0 200n uic
 let n = length(time)
 if time[n - 1] < 99.9e-6
@@ -103,12 +85,12 @@ else
   meas tran pc_v find v(pc) at=59.9u
   meas tran nc_v find v(nc) at=59.9u
   meas tran nb_v find v(nb) at=59.9u
-  meas tran vfp_v find v(vfp) at=59.9u
-  meas tran vfn_v find v(vfn) at=59.9u
-  meas tran vap_v find v(vap) at=59.9u
-  meas tran van_v find v(van) at=59.9u
+  meas tran vfp_v find v(xc.vfp) at=59.9u
+  meas tran vfn_v find v(xc.vfn) at=59.9u
+  meas tran vap_v find v(xc.vap) at=59.9u
+  meas tran van_v find v(xc.van) at=59.9u
   meas tran idac_v find v(idac) at=59.9u
-  meas tran st_v find v(xb.st) at=59.9u
+  meas tran st_v find v(st) at=59.9u
   meas tran i_on_ua avg idd_ua from=55u to=59.9u
   let ibop = {$pop}.ib_op_ua
   echo "ib_op_ua = $&ibop"
@@ -137,12 +119,12 @@ else
   let park[0] = 1000*(vd - v(pb)[n - 1])
   let park[1] = 1000*(vd - v(pc)[n - 1])
   let park[2] = 1000*(vd - v(idac)[n - 1])
-  let park[3] = 1000*(vd - v(vfp)[n - 1])
+  let park[3] = 1000*(vd - v(xc.vfp)[n - 1])
   let park[4] = 1000*v(nb)[n - 1]
   let park[5] = 1000*v(nc)[n - 1]
-  let park[6] = 1000*v(vfn)[n - 1]
-  let park[7] = 1000*(vd - v(vap)[n - 1])
-  let park[8] = 1000*v(van)[n - 1]
+  let park[6] = 1000*v(xc.vfn)[n - 1]
+  let park[7] = 1000*(vd - v(xc.vap)[n - 1])
+  let park[8] = 1000*v(xc.van)[n - 1]
   let k = 0
   foreach ln pb pc idac vfp nb nc vfn vap van
     * the distance either way (a parked line can sit a few uV past its rail)

@@ -2,8 +2,8 @@
 * Serves the model's table of Gm against common mode, design review R1 (I_tail/Gm >= 0.2 V) and
 * R3 (ss_cold, 3.0 V: P pair on to >= 1.65 V, N pair on from <= 1.35 V), at the corner signoff
 * supplies (models, temperature, {vdd}).
-* Circuit: ed_bias (EN high through 1 kohm) makes the bias lines and ENI/ENB; ed_input drives its
-* real next stage ed_output (GP, GN, SPR, SNR); the spec load (300 ohm + 50 pF, and 10 kohm to
+* Circuit: ed_bias (EN high through 1 kohm) makes the bias lines and ENI/ENB, ed_lines the replica
+* lines; ed_input drives its real next stage ed_output (GP, GN, SPR, SNR); the spec load (300 ohm + 50 pF, and 10 kohm to
 * ground; returned at 1.5 V for the idle operating point) on OUT; INN tied to OUT (follower);
 * INP from an ideal source. Supply through 1 ohm.
 * SNL and SNR carry no trim DAC (code 32 would add about 0.12 uA to each and move Vd by one
@@ -29,6 +29,10 @@
 * The class-AB loops at idle (an operating point at INP = 1.5 V with the 10 kohm returned at
 * 1.5 V, so no load current): the driver's two currents, MN's idle current, and gm/Id (1/V) of
 * one finger of MDN, MDP, MN and MP, and (gm + gmbs)/Id of MDN and MDP.
+* Right-branch cascodes XMNCR and XMPCR: Vds - Vdsat at INP = 0.25, 1.5 and 2.75 V, DI = 0
+* (casc_*_margin_v_cm*, casc_margin_v the least; design review R27). Replica lines (design
+* review R20), made by ed_lines, a schematic part here: the saturation margin of the upper device
+* that feeds each line, at the operating point of step 1 (replica_margin_v the least of four).
 * Node voltages of the first stage at INP = 1.5 V, DI = 0 (headroom): GP, GN, SPR, SNR, SPL, SNL,
 * FLT, FLB, the tail drains tn, tp; and Vd there (vd_mv_cm150, the untrimmed systematic offset).
 * Liveness (design review R10): the operating point at 1.5 V is compared with a power-up transient
@@ -56,7 +60,9 @@ Istep SNR SNL dc 0
 * the schematic parts of ed_core, to read their devices by name (design review R17)
 .include ../circuits/ed_input.spice
 .include ../circuits/ed_output.spice
-xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+.include ../circuits/ed_lines.spice
+xbias VDD VSS EN pb pc nc nb idac ENI ENB ST ed_bias
+xlines VDD VSS pb nb vfp vfn vap van ENI ENB ST ed_lines
 xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
 * spec load, returned to the bench ground
@@ -79,6 +85,9 @@ save v(out) v(inp) v(vdd) v(xbias.rbs) v(gp) v(gn) v(spr) v(snr) v(snl) v(xin.sp
 + @m.xin.xmfp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp3.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp5.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmfp6.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 + @m.xin.xmdn1.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xin.xmdp1.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
++ @m.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ v(vfp) v(vap) v(vfn) v(van) v(xlines.xsvp) v(xlines.xsap) v(xlines.xsvn) v(xlines.xsan)
++ @m.xlines.xmvp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlines.xmvap1.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xlines.xmvn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xlines.xmvan1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 + @m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xout.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xout.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 * scalars are kept as variables ($name), since each analysis makes a new current plot
 * ---- 1. liveness: the operating point at INP = 1.5 V against a power-up transient ---------
@@ -86,6 +95,17 @@ op
 let ib_op = 1e6*v(xbias.rbs)/70.9k
 let out_op = v(out)
 let vtop = v(vdd)
+* replica lines (design review R20): the saturation margin (Vds - Vdsat) of the upper of the two
+* series devices that feed each line in ed_lines (the lower one is the other half of one long
+* device and sits in triode by design)
+let x = v(vfp) - v(xlines.xsvp) - @m.xlines.xmvp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+set vfp_sink_margin = $&x
+let x = v(vap) - v(xlines.xsap) - @m.xlines.xmvap1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+set vap_sink_margin = $&x
+let x = v(xlines.xsvn) - v(vfn) - abs(@m.xlines.xmvn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+set vfn_source_margin = $&x
+let x = v(xlines.xsan) - v(van) - abs(@m.xlines.xmvan1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+set van_source_margin = $&x
 set ib_op = $&ib_op
 set out_op = $&out_op
 set vstop = $&vtop
@@ -149,6 +169,10 @@ let brv = vector(5)*0
 let shpv = vector(5)*0
 * node voltages at 1.5 V, DI = 0: GP GN SPR SNR SPL SNL FLT FLB tn tp, and Vd (mV)
 let nodev = vector(11)*0
+* saturation margin (Vds - Vdsat, V) of the right-branch cascodes XMNCR (under GN) and XMPCR (over
+* GP), DI = 0, at 0.25, 1.5 and 2.75 V (design review R27: the degeneration's drop comes out of it)
+let cnv = vector(5)*0
+let cpv = vector(5)*0
 let k = 0
 foreach lev 025 075 150 225 275
   let vlev = $lev/100
@@ -173,6 +197,8 @@ foreach lev 025 075 150 225 275
   let const.shnv[const.k] = 100*ifn/(ifn + ifp)
   let const.shpv[const.k] = 100*ifp/(ifn + ifp)
   let const.brv[const.k] = 1e6*(ifn + ifp)
+  let const.cnv[const.k] = v(gn)[1] - v(snr)[1] - @m.xin.xmncr.msky130_fd_pr__nfet_g5v0d10v5[vdsat][1]
+  let const.cpv[const.k] = v(spr)[1] - v(gp)[1] - abs(@m.xin.xmpcr.msky130_fd_pr__pfet_g5v0d10v5[vdsat][1])
   if $lev = 150
     let const.nodev[0] = v(gp)[1]
     let const.nodev[1] = v(gn)[1]
@@ -274,6 +300,30 @@ if $ok = 1
     end
   end
   echo "floating_share_pct = $&share_min"
+  let cmin = 10
+  let k = 0
+  foreach lev 025 150 275
+    let x = cnv[k]
+    let y = cpv[k]
+    let k = k + 2
+    echo "casc_ncr_margin_v_cm$lev = $&x"
+    echo "casc_pcr_margin_v_cm$lev = $&y"
+    if x < cmin
+      let cmin = x
+    end
+    if y < cmin
+      let cmin = y
+    end
+  end
+  echo "casc_margin_v = $&cmin"
+  echo "vfp_sink_margin_v = $vfp_sink_margin"
+  echo "vap_sink_margin_v = $vap_sink_margin"
+  echo "vfn_source_margin_v = $vfn_source_margin"
+  echo "van_source_margin_v = $van_source_margin"
+  let ma = ($vfp_sink_margin + $vap_sink_margin - abs($vfp_sink_margin - $vap_sink_margin))/2
+  let mb = ($vfn_source_margin + $van_source_margin - abs($vfn_source_margin - $van_source_margin))/2
+  let mr = (ma + mb - abs(ma - mb))/2
+  echo "replica_margin_v = $&mr"
   echo "driver_n_ua_cm150 = $idn_op"
   echo "driver_p_ua_cm150 = $idp_op"
   echo "idle_mn_ua_cm150 = $iq_op"

@@ -71,7 +71,7 @@ Rh1 h1 OUT1 1t
 * ENI/ENB from a real ed_bias; EN high through 1 kohm (low for the leakage points)
 Venb enb0 0 dc {vdd}
 Renb enb0 ENX 1k
-XB VDD 0 ENX pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+XB VDD 0 ENX pb pc nc nb idac ENI ENB ST ed_bias
 * gates: gain-1 copies of X1's plus an offset source, through 1 mohm (1 Gohm when EN is low)
 Egp egp 0 x1.xcore.gp 0 1
 Vgp gps egp dc 0

@@ -27,7 +27,9 @@ Rin in0 INP 5k
 * the schematic parts of ed_core, to read their devices by name (design review R17)
 .include ../circuits/ed_input.spice
 .include ../circuits/ed_output.spice
-xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
+.include ../circuits/ed_lines.spice
+xbias VDD VSS EN pb pc nc nb idac ENI ENB ST ed_bias
+xlines VDD VSS pb nb vfp vfn vap van ENI ENB ST ed_lines
 xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input
 xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output
 xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim

@@ -2,7 +2,8 @@
 * X1, the whole IP, gives the VDD current (rows quiescent, quiescent_stretch). Beside it a copy
 * of the IP built from its blocks takes each block's supply through its own 0 V ammeter, so every
 * block figure is read at ports that survive extraction of ed_core: no device is read by name.
-* Not covered: mismatch (the copy would draw its own), the current while slewing.
+* Under mismatch X1 and the copy draw apart: the quiescent current is X1's sample, the block
+* figures and the output idle current the copy's. Not covered: the current while slewing.
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
 
@@ -47,8 +48,8 @@ Vainput VDDC vdd_input 0
 Vaoutput VDDC vddo 0
 Vadac VDDC vdd_dac 0
 Vavsso vsso VSSC 0
-xbias vdd_bias VSSC ENC pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
-xcore vdd_input VSSC vddo vsso INPC OUTC pb pc nc nb vfp vfn vap van SNL SNR OUTC ENI ENB ed_core
+xbias vdd_bias VSSC ENC pb pc nc nb idac ENI ENB ST ed_bias
+xcore vdd_input VSSC vddo vsso INPC OUTC pb pc nc nb SNL SNR OUTC ENI ENB ST ed_core
 xtrim vdd_dac VSSC T5C T4C T3C T2C T1C T0C idac SNL SNR ENI ed_trim
 
 * ---- spec load on each, the 10 kohm returned to Vmid (the input level: no DC load current)
@@ -62,10 +63,11 @@ Vmid mid 0 dc 1.5
 
 .control
 set num_threads=1
-save vdds#branch vabias#branch vainput#branch vaoutput#branch vadac#branch vavsso#branch
+save v(vdd) vdds#branch vabias#branch vainput#branch vaoutput#branch vadac#branch vavsso#branch
 
 * ---- enabled, 10 kohm at the input level: INP = 1.5, 0.25, 2.75 V, each from power-up
-* every current is the mean over the last 1 us of a 30 us transient
+* every current is the mean over the last 1 us of a 30 us transient; the copy's figures are
+* kept, each from the copy's own draw when mismatch is on (a real sample of the IP)
 foreach lev 150 025 275
   let level = $lev/100
   alter vin dc = $&level
@@ -78,31 +80,20 @@ foreach lev 150 025 275
   meas tran ivddo_a avg vaoutput#branch from=29u to=30u
   meas tran idac_a avg vadac#branch from=29u to=30u
   meas tran ivsso_a avg vavsso#branch from=29u to=30u
-  let iq_ua = 1e6*iq_a
-  let iq_blocks_ua = 1e6*(ibias_a + iinput_a + ivddo_a + idac_a)
-  let iout_ua = 0.5e6*(ivddo_a + ivsso_a)
-  if $lev = 150
-    echo "iq_ua = $&iq_ua"
-  end
-  * check the copy against X1: a copy that has drifted from ensign_drive.spice gives no figure
-  if abs(iq_blocks_ua - iq_ua) > 0.01*iq_ua
-    echo "iq: at INP $&level V the block copy draws $&iq_blocks_ua uA and the whole IP $&iq_ua uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
-  else
-    if $lev = 150
-      let i_bias_ua = 1e6*ibias_a
-      let i_input_ua = 1e6*iinput_a
-      let i_output_ua = 1e6*ivddo_a
-      let i_dac_ua = 1e6*idac_a
-      echo "iq_blocks_ua = $&iq_blocks_ua"
-      echo "i_bias_ua = $&i_bias_ua"
-      echo "i_input_ua = $&i_input_ua"
-      echo "i_output_ua = $&i_output_ua"
-      echo "i_dac_ua = $&i_dac_ua"
-      echo "iout_ua = $&iout_ua"
-    else
-      echo "iout_ua_in$lev = $&iout_ua"
-    end
-  end
+  let x = 1e6*iq_a
+  set iq_$lev = $&x
+  let x = 1e6*(ibias_a + iinput_a + ivddo_a + idac_a)
+  set iqb_$lev = $&x
+  let x = 1e6*ibias_a
+  set ibias_$lev = $&x
+  let x = 1e6*iinput_a
+  set iinput_$lev = $&x
+  let x = 1e6*ivddo_a
+  set ioutput_$lev = $&x
+  let x = 1e6*idac_a
+  set idac_$lev = $&x
+  let x = 0.5e6*(ivddo_a + ivsso_a)
+  set iout_$lev = $&x
 end
 
 * ---- 10 kohm to ground, INP = 1.5 V
@@ -111,16 +102,61 @@ alter vmid dc = 0
 tran 20n 30u uic
 let idd = -vdds#branch
 meas tran iqg_a avg idd from=29u to=30u
-let iq_gnd_ua = 1e6*iqg_a
-echo "iq_gnd_ua = $&iq_gnd_ua"
+let x = 1e6*iqg_a
+set iq_gnd = $&x
 
 * ---- EN held low (design review R6)
+let vdd_final = v(vdd)[length(v(vdd)) - 1]
+set vddf = $&vdd_final
 alter vmid dc = 1.5
 alter @ven[pwl] = [ 0 0 10u 0 ]
 tran 20n 30u uic
 let idd = -vdds#branch
 meas tran iqo_a avg idd from=29u to=30u
-let iq_off_ua = 1e6*iqo_a
-echo "iq_off_ua = $&iq_off_ua"
+let x = 1e6*iqo_a
+set iq_off = $&x
+
+* ---- check the copy against X1 without mismatch: both from power-up, INP 1.5 V, with the kit's
+* mismatch switched off (under mismatch the two draw apart, so the runs above can't be compared);
+* a copy that has drifted from ensign_drive.spice gives no block figure
+alterparam mc_mm_switch = 0
+reset
+alter vin dc = 1.5
+alter vmid dc = 1.5
+alter @ven[pwl] = [ 0 0 10u $vddf ]
+tran 20n 30u uic
+let idd = -vdds#branch
+meas tran iqn_a avg idd from=29u to=30u
+let iblk = vabias#branch + vainput#branch + vaoutput#branch + vadac#branch
+meas tran iqbn_a avg iblk from=29u to=30u
+let x = 1e6*iqn_a
+set iq_nom = $&x
+let x = 1e6*iqbn_a
+set iqb_nom = $&x
+
+* ---- print
+echo "iq_ua = $iq_150"
+echo "iq_nominal_ua = $iq_nom"
+echo "iq_blocks_nominal_ua = $iqb_nom"
+echo "iq_gnd_ua = $iq_gnd"
+echo "iq_off_ua = $iq_off"
+let dcopy = abs($iqb_nom - $iq_nom)
+let alive = $iq_nom
+if dcopy > 0.01*alive
+  echo "iq: without mismatch the block copy draws $iqb_nom uA and the whole IP $iq_nom uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
+else
+  if alive < 10
+    echo "iq: the nominal operating point draws only $iq_nom uA; the check is void, so no block figure is printed"
+  else
+    echo "iq_blocks_ua = $iqb_150"
+    echo "i_bias_ua = $ibias_150"
+    echo "i_input_ua = $iinput_150"
+    echo "i_output_ua = $ioutput_150"
+    echo "i_dac_ua = $idac_150"
+    echo "iout_ua = $iout_150"
+    echo "iout_ua_in025 = $iout_025"
+    echo "iout_ua_in275 = $iout_275"
+  end
+end
 .endc
 .end

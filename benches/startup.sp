@@ -45,7 +45,7 @@ Rl OUT 0 10k
 .control
 set num_threads=1
 * the bias lines of ed_bias that rail_excursion_mv watches (ports as x1's nets)
-set biasnodes = ( x1.pb x1.pc x1.nc x1.nb x1.vfp x1.vfn x1.vap x1.van x1.idac x1.xbias.rbs )
+set biasnodes = ( x1.pb x1.pc x1.nc x1.nb x1.xcore.vfp x1.xcore.vfn x1.xcore.vap x1.xcore.van x1.idac x1.xbias.rbs )
 save v(out) v(vdd) v(vss)
 foreach n $biasnodes
   save v($n)

@@ -1,5 +1,5 @@
-* ed_bias beta-multiplier bias, replica lines and enable
-.subckt ed_bias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB
+* ed_bias beta-multiplier bias, cascode lines and enable
+.subckt ed_bias VDD VSS EN pb pc nc nb idac ENI ENB ST
 
 * enable: ENB = not EN, ENI = EN buffered
 XMEN1 ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,11 +36,7 @@ XMST pb ST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1
 * ff_cold (startup case d); tied to pb, pc comes down with it and stops near its own level
 * (a pull to VSS overshot it, and OUT 50 mV at ff_hot, case b). Minimum switch, off once ST falls
 XMSTC pc ST pb VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vfp joined to pb while ST is high, for the same reason: on the extracted core, with vfp's
-* sink still waiting for nb, the floating source ran on its NMOS half alone; the P pair's
-* current held SNL at 2.2 V, the left branch and both summing mirrors stayed off, GP fell to
-* 2.0 V and OUT overshot 70 mV (ff_hot, startup case b). Minimum switch, off once ST falls
-XMSTF vfp ST pb VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ST is a port: ed_lines, in the core, joins vfp to pb while it is high (XMSTF there)
 
 * half units: two unit devices in series carry half a unit's current (0.5 uA) with the unit's
 * own width; a half-width device gave 17% less at ss_cold (narrow-width effect)
@@ -57,36 +53,8 @@ XMNCB nc nc VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.6 L=12 ad=0.17 as=0.17 pd=1
 XMNCS1 nc pb xncs VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNCS2 xncs pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* vfn: floating NMOS replica (one W=4 L=1 finger, diode) over a bottom-mirror unit (W=12 L=8,
-* diode), 0.5 uA: the floating NMOS half sees its own terminal voltages; its 6 fingers carry
-* ~1.9 uA at tt
-XMVN1 vfn pb xsvn VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMVN2 xsvn pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRFN vfn vfn xvn VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRBN xvn xvn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* vfp: a top-mirror unit (W=12 L=8, diode) over the floating PMOS replica (one finger, diode),
-* 0.5 uA; the replica's n-well on its own diode node xvp, as the floating half's is on FLT
-* (design review R20: with the well at VDD the stack needs 3.02 V at ss_cold)
-XMRTP xvp xvp VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRFP vfp vfp xvp xvp sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVP1 vfp nb xsvp VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVP2 xsvp nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* that well's junction to the substrate: about 8 x 8 um, zero-bias estimate
-Cwell_xvp xvp VSS 12f
-
-* van: driver NMOS replica (one finger, diode) over one MN finger (W=4 L=1, diode), 0.5 uA
-XMVAN1 van pb xsan VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMVAN2 xsan pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMRDN van van xan VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRON xan xan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* vap: two MP fingers (W=4 L=1, diode) over the driver PMOS replica (one finger, diode), 0.5 uA
-XMROP1 xap xap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMROP2 xap xap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRDP vap vap xap VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVAP1 vap nb xsap VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMVAP2 xsap nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the replica lines vfn, vfp, van and vap are made in the core, beside the devices that they
+* copy (ed_lines; design review R24)
 
 * idac: the trim DAC's reference diode, 1 uA from a nb unit (follows the tails)
 * 60 fingers W=0.5 L=10, the unit finger of ed_trim (four in series make a unit):
@@ -98,24 +66,16 @@ XMDACS idac nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8
 * parking switches (design review R6): minimum devices, on only while EN is low
 XMKPB pb ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKPC pc ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKVP vfp ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKAP vap ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKID idac ENI VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKNB nb ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKNC nc ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RB's node held at VSS too: the nb edge at EN's fall coupled it 0.35 V below VSS
 XMKRB rbs ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKVN vfn ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKAN van ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Cw_pb pb VSS 20f
 Cw_nb nb VSS 20f
 Cw_pc pc VSS 10f
 Cw_nc nc VSS 10f
-Cw_vfp vfp VSS 10f
-Cw_vfn vfn VSS 10f
-Cw_vap vap VSS 10f
-Cw_van van VSS 10f
 Cw_idac idac VSS 10f
 .ends ed_bias

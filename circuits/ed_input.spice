@@ -28,45 +28,52 @@ XMPT2 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.
 XMPT3 tp pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * top summing mirror, low-voltage cascode, input in the left branch (gates at FLT)
-* 10 units W=12 L=8 a side: ~0.5 uA a unit at I_L + I_N/2 (5 uA), the density of the vfp
-* replica's mirror unit; 960 um2 a side, sigma(Vth) 0.39 mV
-XMTL1 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL2 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL3 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL4 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL5 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL6 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL7 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL8 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL9 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTL10 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR1 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR2 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR3 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR4 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR5 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR6 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR7 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR8 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR9 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMTR10 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 12 fingers W=10 L=8 a side, drawn as six two-finger units ABBAABBAABBA (a true common
+* centroid): the ten W=12 units' 120 um and density (~0.45 uA a finger at I_L + I_N/2, the vfp
+* replica's W=12 unit at 0.5 uA), so the headroom under SPR holds; 960 um2 a side, sigma(Vth)
+* 0.39 mV. Not degenerated: a 0.1 V drop (design review R22, R27) made the mirrors start too
+* slowly at EN's rise, and OUT overshot 136 mV (ff_hot, startup case b; design notes)
+XMTL1 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL2 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL3 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL4 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL5 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL6 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL7 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL8 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL9 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL10 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL11 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTL12 SPL FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR1 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR2 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR3 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR4 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR5 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR6 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR7 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR8 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR9 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR10 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR11 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR12 SPR FLT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS cascodes (pc): W/L 24, Vsd,sat ~0.14 V, room under GP at ff_hot (VDD - 0.75 V)
 XMPCL FLT pc SPL VDD sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMPCR GP pc SPR VDD sky130_fd_pr__pfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * left: floating current source, both halves on, sets the branch current I_L
-* NMOS half: 6 unit fingers W=4 L=1 against the one finger of its vfn replica at 0.5 uA; the
-* loop through the bottom mirror (~0.5 uA a unit, as in the replica) gives it ~1.9 uA at tt
+* NMOS half: 6 unit fingers W=4 L=1 against its vfn replica (the W/L of one finger at 0.5 uA);
+* the loop through the bottom mirror gives it ~1.9 uA at tt
 XMFN1 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN2 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN3 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN4 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN5 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFN6 FLT vfn FLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS half: 6 fingers against one of the vfp replica, the same ~1.9 uA; each half keeps >= 36%
-* of I_L at every corner and input level (blk_input); n-well on its source FLT, so no body
-* effect (design review R20)
+* PMOS half: 6 fingers against its vfp replica, the same ~1.9 uA; each half keeps >= 30% of I_L
+* at every corner and input level (blk_input); n-well on its source FLT, so no body effect
+* (design review R20)
 XMFP1 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP2 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMFP3 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -75,9 +82,9 @@ XMFP5 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XMFP6 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * right: class-AB driver on its own lines van, vap, carries I_L and places GP and GN
-* MDN: 16 unit fingers (W=4 L=1) at ~2 uA, a quarter of the density of its van replica's one
-* finger at 0.5 uA: the translinear loop MN-MDN then idles MN (10 fingers) near 10 uA
-* (unit fingers, ratios in finger count: design review R7)
+* MDN: 16 unit fingers (W=4 L=1) at ~2 uA, a quarter of the density of its van replica (the W/L
+* of one finger at 0.5 uA, in ed_lines): the translinear loop MN-MDN then idles MN (10 fingers)
+* near 10 uA (unit fingers, ratios in finger count: design review R7)
 XMDN1 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN2 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN3 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -94,7 +101,7 @@ XMDN13 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.5
 XMDN14 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN15 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN16 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MDP: 8 fingers at ~2 uA against its vap replica's one finger at 0.5 uA: the loop MP-MDP
+* MDP: 8 fingers at ~2 uA against its vap replica (one finger's W/L at 0.5 uA): the loop MP-MDP
 * idles MP (24 fingers) near the same 10 uA; n-well at VDD, as its replica's
 XMDP1 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP2 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -110,28 +117,33 @@ XMNCL FLB nc SNL VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48
 XMNCR GN nc SNR VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * bottom summing mirror, low-voltage cascode, input in the left branch (gates at FLB)
-* 10 units W=12 L=8 a side: ~0.5 uA a unit at I_L + I_P/2, the density of the vfn replica's
-* mirror unit; 960 um2 a side, sigma(Vth) 0.26 mV
-XMBL1 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL2 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL3 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL4 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL5 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL6 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL7 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL8 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL9 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBL10 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR1 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR2 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR3 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR4 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR5 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR6 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR7 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR8 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR9 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMBR10 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 12 fingers W=10 L=8 a side, six two-finger units ABBAABBAABBA: the ten W=12 units' width and
+* density (~0.45 uA a finger at I_L + I_P/2, the vfn replica's W=12 unit at 0.5 uA); 960 um2
+* a side, sigma(Vth) 0.26 mV
+XMBL1 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL2 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL3 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL4 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL5 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL6 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL7 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL8 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL9 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL10 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL11 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBL12 SNL FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR1 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR2 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR3 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR4 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR5 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR6 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR7 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR8 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR9 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR10 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR11 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBR12 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * summing-node clamps: a diode NMOS from SNL and from SNR to VSS, W=1 L=20; off in operation
 * (the nodes sit at 0.24 to 0.42 V, under the diode's threshold). At EN's rise they take the

@@ -54,6 +54,7 @@ from trim.spice import SpiceError, parse_value, problems
 ROOT = pathlib.Path.cwd()
 INPUT_STAGE = "circuits/ed_input.spice"     # schematic parts, read by device name (DC = drawn core's)
 OUTPUT_STAGE = "circuits/ed_output.spice"
+MIRROR_FINGERS = 12             # each side of each summing mirror (ed_input), one finger's gm read
 BAND_MV = 1.0                  # settling band
 NOISE_BAND = (1.0, 1e6)        # Hz: the noise is integrated over this band (a DAC pin's signal band)
 SWEEP_BAND = (1.0, 10e6)       # Hz: the .noise analysis's span
@@ -463,7 +464,7 @@ def offset_terms(op, found, coefficients, dac, dac_units, temp_c):
 
     Pairs: a threshold difference, sigma A_VT sqrt(1/a1 + 1/a2) from the drawn areas, acts
     through the pair's Gm; degeneration: a relative resistor difference through Gm_pair I_d R;
-    summing mirrors: a threshold difference through gm_mirror (one side, its 10 units); the DAC:
+    summing mirrors: a threshold difference through gm_mirror (one side, its 12 fingers); the DAC:
     its units' currents differ by gm_unit sigma_VT each, sqrt(63) of them across the two sides.
     """
     a_n, a_p, a_r = coefficients["nfet"], coefficients["pfet"], coefficients["res"]
@@ -476,9 +477,9 @@ def offset_terms(op, found, coefficients, dac, dac_units, temp_c):
                                                                    resistor_area(found, "xin_sn2", "xin_tn"))),
         "p_degeneration": (op["gm_p"] * op["rp"], eq.pelgrom_sigma(a_r, resistor_area(found, "xin_sp1", "xin_tp"),
                                                                    resistor_area(found, "xin_sp2", "xin_tp"))),
-        "top_mirror": (10 * op["mtlgm"], eq.pelgrom_sigma(a_p, gate_area(found, "pfet", "xin_flt", "xin_spl"),
+        "top_mirror": (MIRROR_FINGERS * op["mtlgm"], eq.pelgrom_sigma(a_p, gate_area(found, "pfet", "xin_flt", "xin_spl"),
                                                           gate_area(found, "pfet", "xin_flt", "spr"))),
-        "bottom_mirror": (10 * op["mblgm"], eq.pelgrom_sigma(a_n, gate_area(found, "nfet", "xin_flb", "snl"),
+        "bottom_mirror": (MIRROR_FINGERS * op["mblgm"], eq.pelgrom_sigma(a_n, gate_area(found, "nfet", "xin_flb", "snl"),
                                                              gate_area(found, "nfet", "xin_flb", "snr"))),
     }
     # DAC (ed_trim, not drawn: its schematic sizes): 63 units, each a stack of four W/L 0.5/10

@@ -12,6 +12,8 @@ transient that walks INP through the same levels (walk_pwl, walk_ends), read ove
 AVERAGE of each.
 """
 
+import pathlib
+
 LEVELS = (0.25, 0.75, 1.5, 2.25, 2.75)
 WALK_START = 25e-6     # INP sits at the first level from the start; the supply ramps in 10 us
 WALK_HOLD = 10e-6      # each later level held 10 us: a 0.5 V step settles to 0.1 mV well inside
@@ -108,11 +110,13 @@ def pairs(header, netlist, upper, vdd, input_stage, output_stage, levels=LEVELS)
     lines = head("model block: the input pairs, mirrors and DAC by device name", header, netlist, upper) + [
         f'.include "{input_stage}"',
         f'.include "{output_stage}"',
+        f'.include "{pathlib.Path(input_stage).with_name("ed_lines.spice")}"',
         *supplies(vdd),
         *pins(vdd),
         f"Vin in0 0 dc {levels[0]:g} pwl({walk_pwl(levels, ends)})",
         "Rin in0 INP 5k",
-        "xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias",
+        "xbias VDD VSS EN pb pc nc nb idac ENI ENB ST ed_bias",
+        "xlines VDD VSS pb nb vfp vfn vap van ENI ENB ST ed_lines",
         "xin VDD VSS INP OUT pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input",
         "xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output",
         "xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim",
@@ -183,12 +187,14 @@ def steering(header, netlist, upper, vdd, input_stage, output_stage, edge):
     lines = head(f"model block: the input stage fully steered, {edge} edge", header, netlist, upper) + [
         f'.include "{input_stage}"',
         f'.include "{output_stage}"',
+        f'.include "{pathlib.Path(input_stage).with_name("ed_lines.spice")}"',
         *supplies(vdd),
         *pins(vdd),
         f"Vin in0 0 dc {level:g}",
         "Rin in0 INP 5k",
         f"Vinn INN 0 pwl({ramp})",
-        "xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias",
+        "xbias VDD VSS EN pb pc nc nb idac ENI ENB ST ed_bias",
+        "xlines VDD VSS pb nb vfp vfn vap van ENI ENB ST ed_lines",
         "xin VDD VSS INP INN pb pc nc nb vfp vfn vap van SNL SNR SPR GP GN ed_input",
         "xout VDD VSS GP GN SPR SNR OUT ENI ENB ed_output",
         "xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim",

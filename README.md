@@ -47,9 +47,9 @@ that layout/draw_core.py builds; the design notes, "The drawn core", describe it
 ## Block diagram
 
 ```
- EN ─► ed_bias ── pb pc nc nb ── vfp vfn ── vap van ─┐   bias and replica lines, parked
-        beta multiplier, static start-up,            │   at their rails when EN is low
-        enable inverters ── ENI ENB ───────┐         │
+ EN ─► ed_bias ── pb pc nc nb ── ST ───────────────┐   bias lines, parked at their
+        beta multiplier, static start-up,            │   rails when EN is low; the replica
+        enable inverters ── ENI ENB ───────┐         │   lines are made in ed_lines (core)
                          idac ──┐          │         ▼
  T5..T0 ─► ed_trim ─────────────┴─► SNL SNR ┌──────────────── ed_core ───────────────┐
            6-bit binary PMOS DAC,           │ ed_input                 ed_output    │
@@ -64,10 +64,11 @@ that layout/draw_core.py builds; the design notes, "The drawn core", describe it
 | block | file | what it is |
 |---|---|---|
 | ensign_drive | circuits/ensign_drive.spice | top level: ed_bias, ed_core, ed_trim; pins VDD VSS EN T5..T0 INP INN OUT; ties the output stage's VDDO and VSSO to VDD and VSS |
-| ed_core | circuits/ed_core.spice | ed_input + ed_output, drawn by layout/draw_core.py (guard rings, common-centroid pairs and mirrors with dummies, interleaved degeneration, MIMs side by side) |
-| ed_input | circuits/ed_input.spice | degenerated N and P pairs, folded cascode into two low-voltage cascoded summing mirrors, floating current source (vfn, vfp) and class-AB driver (van, vap), diode clamps on the summing nodes SNL and SNR |
+| ed_core | circuits/ed_core.spice | ed_input + ed_lines + ed_output, drawn by layout/draw_core.py (guard rings, common-centroid pairs and mirrors with dummies, interleaved degeneration, MIMs side by side); the drawing predates ed_lines and the 12-finger mirrors, and is redrawn from the netlists |
+| ed_input | circuits/ed_input.spice | degenerated N and P pairs, folded cascode into two low-voltage cascoded summing mirrors (12 fingers a side), floating current source (vfn, vfp) and class-AB driver (van, vap), diode clamps on the summing nodes SNL and SNR |
+| ed_lines | circuits/ed_lines.spice | the replica stacks that make vfn, vfp, van and vap (each replica finger four unit fingers), parked while EN is low; vfp joined to pb while the start-up node ST is high |
 | ed_output | circuits/ed_output.spice | MP (24 unit fingers), MN (10), Miller capacitors to the summing nodes (2 x 0.66 pF MIM, each through a 35 kohm zero resistor), disable pulls and parks of SPR and SNR |
-| ed_bias | circuits/ed_bias.spice | constant-gm beta multiplier on res_high_po with static start-up, cascode legs, replica stacks for vfn, vfp, van and vap, enable inverters, parking switches |
+| ed_bias | circuits/ed_bias.spice | constant-gm beta multiplier on res_high_po with static start-up (its node ST a port), cascode legs, enable inverters, parking switches |
 | ed_trim | circuits/ed_trim.spice | 63 long-L PMOS units in binary groups, steered to SNL or SNR, bit inverters; the unit lines typed out by circuits/ed_trim_units.py |
 
 ## Results
