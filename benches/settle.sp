@@ -40,8 +40,8 @@ Rin in0 INP 5k
 * extraction; current into VDDO and out of VSSO positive)
 Vaddo VDD vddo 0
 Vavsso vsso VSS 0
-xbias VDD VSS EN pb pc nc nb vfp vfn vap van idac ENI ENB ed_bias
-xcore VDD VSS vddo vsso INP OUT pb pc nc nb vfp vfn vap van SNL SNR OUT ENI ENB ed_core
+xbias VDD VSS EN pb pc nc nb idac ENI ENB ST ed_bias
+xcore VDD VSS vddo vsso INP OUT pb pc nc nb SNL SNR OUT ENI ENB ST ed_core
 xtrim VDD VSS T5 T4 T3 T2 T1 T0 idac SNL SNR ENI ed_trim
 * spec load, returned to the bench ground
 Rls OUT ol 300

@@ -293,12 +293,12 @@ class Pin:
 # ---- the plan: regions in a guard ring each, side by side in bands --------------------------
 
 def mirror(rail, gate, drains, order):
-    """A summing mirror's strip: pairs of fingers on one drain each, in order, a dummy at each end."""
+    """A summing mirror's strip: pairs of W=10 L=8 fingers on one drain each, in order, a dummy at each end."""
     sd, gates = [rail, rail], [rail]
     for unit in order:
         sd += [drains[unit], rail]
         gates += [gate, gate]
-    return [("mos", 12, 8, sd + [rail], gates + [rail])]
+    return [("mos", 10, 8, sd + [rail], gates + [rail])]
 
 
 def pair(kind, w, l, units):
@@ -352,53 +352,78 @@ def alternating(first, second, gate, count, w=4, l=1):
     return ("mos", w, l, [first if k % 2 == 0 else second for k in range(count + 1)], [gate] * count)
 
 
-MIRROR_ORDER = "ABBAABBAAB"  # 10 + 10 unit pairs about a common centre
+# each summing mirror in two rows of 3 + 3 units of two fingers, one row the other's mirror image:
+# A and B share one centre across and up
+MIRROR_ROWS = ("ABBAAB", "BAABBA")
 
 BANDS = [
-    # output NMOS: the class-AB driver NMOS | MN, its disable pull and park, the current limit's
-    # sense copy, threshold device and mirror on the output stage's substrate VSSO
-    [("drive_n", "n", "VSS", [alternating("GN", "GP", "van", 16)]),
+    # output NMOS: the class-AB driver NMOS with the replica stack that makes van beside it (four
+    # fingers of the driver over four of MN), the parks of vfn and van and the start-up's switch
+    # on vfp | MN, its disable pull and park, the current limit's sense copy, threshold device and
+    # mirror on the output stage's substrate VSSO
+    [("drive_n", "n", "VSS", [
+        alternating("GN", "GP", "van", 16),
+        ("mos", 4, 1, ["xan", "xdn", "van", "xdn", "xan"], ["van"] * 4),
+        ("mos", 4, 1, ["VSS", "xon", "xan", "xon", "VSS"], ["xan"] * 4),
+        ("mos", 1, 0.5, ["vfn", "VSS", "van"], ["ENB", "ENB"]),
+        ("mos", 1, 0.5, ["vfp", "pb"], ["ST"])]),
      ("out_n", "n", "VSSO", [
         fingers("VSSO", "GN", "OUT", 10),
         ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"]),
         ("mos", 1, 1, ["VSSO", "xns1", "xns2", "xns3", "XN"], ["GN"] * 4),
         ("mos", 4, 1, ["YN", "VSSO", "GN"], ["YN", "YN"]),
         ("mos", 4, 1, ["YP", "OUT"], ["XP"])])],
-    # bottom summing mirror: MBL (SNL) and MBR (SNR), 10 + 10 units W=12 L=8
-    [("mirror_n", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ORDER))],
-    # N tail, folding cascodes, floating NMOS half, summing-node clamps
+    # bottom summing mirror: MBL (SNL) and MBR (SNR), 12 + 12 fingers W=10 L=8 in two rows, and
+    # beside it the vfn replica's mirror diode (W=12 L=8 at the mirror's density)
+    [("mirror_n", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ROWS[0]))],
+    [("mirror_n2", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ROWS[1])
+      + [("mos", 12, 8, ["VSS", "xvn"], ["xvn"])])],
+    # N tail and the replica stacks' sinks (nb units), folding cascodes, floating NMOS half with
+    # its replica (four fingers) beside it, summing-node clamps
     [("fold_n", "n", "VSS", [
         ("mos", 4, 4, ["VSS", "VSS", "tn", "VSS", "tn", "tn"], ["VSS", "nb", "nb", "nb", "tn"]),
+        ("mos", 4, 4, ["vfp", "xsvp", "VSS", "xsap", "vap"], ["nb"] * 4),
         ("mos", 12, 1, ["SNL", "SNL", "FLB", "SNL"], ["SNL", "nc", "nc"]),
         ("mos", 12, 1, ["SNR", "GN", "SNR", "SNR"], ["nc", "nc", "SNR"]),
         alternating("FLB", "FLT", "vfn", 6),
+        ("mos", 4, 1, ["xvn", "xfn", "vfn", "xfn", "xvn"], ["vfn"] * 4),
         ("mos", 1, 20, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])])],
     # N pair MN1 (INP) and MN2 (INN), units of two W=10 L=2 fingers, A B B A
     [("pair_n", "n", "VSS", pair("n", 10, 2, [("sn1", "SPR", "INP"), ("sn2", "SPL", "INN"),
                                              ("sn2", "SPL", "INN"), ("sn1", "SPR", "INP")]))],
-    # degeneration RN1 (a), RN2 (b), RP1 (c), RP2 (d), 4 x 18.5 um each, interleaved | zero
-    # resistors RZP, RZN (5 x 22 um each) and the current limit's sense resistors RSP (9 x 18 um)
-    # and RSN (4 x 20.5 um) on the output stage's substrate VSSO
-    [("degeneration", "n", "VSS", series(0.5, 18.5, "abbaabbacddccddc",
+    # degeneration RN1 (a), RN2 (b), RP1 (c), RP2 (d), 8 x 9.25 um each, interleaved | zero
+    # resistors RZP, RZN (10 x 11 um each) and the current limit's sense resistors RSP (18 x 9 um)
+    # and RSN (8 x 10.25 um) on the output stage's substrate VSSO
+    [("degeneration", "n", "VSS", series(0.5, 9.25, "abbaabbaabbaabbacddccddccddccddc",
                                          {"a": ("sn1", "tn"), "b": ("sn2", "tn"), "c": ("sp1", "tp"), "d": ("sp2", "tp")})),
-     ("zero", "n", "VSSO", series(1, 22, "PPPPPNNNNN", {"P": ("SPR", "SPRZ"), "N": ("SNR", "SNRZ")})
-      + series(0.5, 18, "sssssssss", {"s": ("XP", "OUT")}) + series(0.5, 20.5, "nnnn", {"n": ("OUT", "XN")}))],
+     ("zero", "n", "VSSO", series(1, 11, "PPPPPPPPPPNNNNNNNNNN", {"P": ("SPR", "SPRZ"), "N": ("SNR", "SNRZ")})
+      + series(0.5, 9, "s" * 18, {"s": ("XP", "OUT")}) + series(0.5, 10.25, "n" * 8, {"n": ("OUT", "XN")}))],
     # P pair MP1 (INP) and MP2 (INN) in their own well on tp, A B B A A B B A | floating PMOS half
     [("pair_p", "p", "tp", pair("p", 10, 2, [("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
                                                    ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP"),
                                                    ("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
                                                    ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP")])),
-     ("float_p", "p", "FLT", [alternating("FLT", "FLB", "vfp", 6)])],
-    # top summing mirror: MTL (SPL) and MTR (SPR)
-    [("mirror_p", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ORDER))],
-    # P tail, folding cascodes
+     ("float_p", "p", "FLT", [alternating("FLT", "FLB", "vfp", 6)]),
+     # the vfp replica of the floating PMOS half (four fingers) in an n-well on its own source
+     ("float_r", "p", "xvp", [("mos", 4, 1, ["xvp", "xfp", "vfp", "xfp", "xvp"], ["vfp"] * 4)])],
+    # top summing mirror: MTL (SPL) and MTR (SPR), and the vfp replica's mirror diode beside it
+    [("mirror_p", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[0])
+      + [("mos", 12, 8, ["VDD", "xvp"], ["xvp"])])],
+    [("mirror_p2", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[1]))],
+    # P tail and the replica stacks' sources (pb units), folding cascodes
     [("fold_p", "p", "VDD", [
         ("mos", 12, 8, ["VDD", "VDD", "tp", "VDD", "tp", "tp"], ["VDD", "pb", "pb", "pb", "tp"]),
+        ("mos", 12, 8, ["vfn", "xsvn", "VDD", "xsan", "van"], ["pb"] * 4),
         ("mos", 12, 1, ["SPL", "SPL", "FLT", "SPL"], ["SPL", "pc", "pc"]),
         ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"])])],
     # output PMOS: the class-AB driver PMOS | MP, its disable pull and park, the current limit's
     # sense copy, mirror and threshold device in the output stage's well VDDO
-    [("drive_p", "p", "VDD", [alternating("GP", "GN", "vap", 8)]),
+    [("drive_p", "p", "VDD", [
+        alternating("GP", "GN", "vap", 8),
+        ("mos", 4, 1, ["xap", "xdp", "vap", "xdp", "xap"], ["vap"] * 4),
+        ("mos", 4, 1, ["VDD", "xop", "VDD", "xop", "VDD"], ["xap"] * 4),
+        ("mos", 4, 1, ["xop", "xap", "xop", "xap", "xop"], ["xap"] * 4),
+        ("mos", 1, 0.5, ["vfp", "VDD", "vap"], ["ENI", "ENI"])]),
      ("out_p", "p", "VDDO", [
         fingers("VDDO", "GP", "OUT", 24),
         ("mos", 1, 0.5, ["GP", "VDDO", "SPR"], ["ENI", "ENI"]),
@@ -406,8 +431,8 @@ BANDS = [
         ("mos", 4, 1, ["YP", "VDDO", "GP"], ["YP", "YP"]),
         ("mos", 4, 1, ["YN", "OUT"], ["XN"])])],
 ]
-PORTS = "VDD VSS VDDO VSSO INP INN pb pc nc nb vfp vfn vap van SNL SNR OUT ENI ENB".split()
-CAP_BANDS = (5, 6)         # the Miller capacitors sit right of these bands, above the zero resistors
+PORTS = "VDD VSS VDDO VSSO INP INN pb pc nc nb SNL SNR OUT ENI ENB ST".split()
+CAP_BANDS = (7, 8)         # the Miller capacitors sit right of these bands, above the zero resistors
 CAP_SIDE = 18.0            # 18 x 18 um each (ed_output: XCCP, XCCN)
 CAP_NETS = ("SPRZ", "SNRZ")  # each one's top plate; both bottom plates on OUT
 BYPASS_SIDE = 12.0         # 12 x 12 um each (XCBP, XCBN), above the Miller capacitor whose zero resistor it bypasses
@@ -548,7 +573,8 @@ def columns(wanted, keep_out, forced):
             clash = [t for t in taken + [keep_out] if x - half - COLUMN_SP < t[1] and x + half + COLUMN_SP > t[0]]
             if not clash:
                 break
-            x = max(t[1] for t in clash) + half + COLUMN_SP
+            # past the clash by a hair more than the space: rounding must not leave it touching
+            x = max(t[1] for t in clash) + half + COLUMN_SP + 1e-6
         x = g(x)
         placed[net] = x
         taken.append((x - half, x + half))
@@ -568,14 +594,15 @@ def main(path):
         top.insert(db.DCellInstArray(b["cell"].cell_index(), db.DTrans(0, b["dy"])))
         y = b["box"][3] + b["dy"] + BAND_GAP
         bands.append(b)
-    width = max(b["box"][2] for b in bands)
 
     # Place the Miller capacitors right of the bands they sit beside, side by side, each with its
     # zero resistor's bypass above it
     low = min(bands[i]["box"][1] + bands[i]["dy"] for i in CAP_BANDS)
     high = max(bands[i]["box"][3] + bands[i]["dy"] for i in CAP_BANDS)
-    cx = g(width + 6.0)
     cy = g((low + high - CAP_SIDE - BYPASS_LIFT - BYPASS_SIDE) / 2)
+    # right of every band beside the stack, straps and vias included
+    span = (cy - MIM_CLEAR - 2.0, cy + CAP_SIDE + BYPASS_LIFT + BYPASS_SIDE + 4.0)
+    cx = g(max(b["box"][2] for b in bands if b["box"][3] + b["dy"] > span[0] and b["box"][1] + b["dy"] < span[1]) + 6.0)
     caps = [mim_cap(top, CAP_SIDE, CAP_SIDE, cx + k * (CAP_SIDE + MIM_GAP), cy) for k in range(2)]
     bypasses = [mim_cap(top, BYPASS_SIDE, BYPASS_SIDE, g(cap["capm"][0] + (CAP_SIDE - BYPASS_SIDE) / 2),
                         g(cap["capm"][3] + BYPASS_LIFT)) for cap in caps]
