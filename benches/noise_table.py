@@ -1,10 +1,15 @@
-"""Noise at OUT by contributor, from the noise bench's two raw files (benches/noise.sp).
+"""Noise at OUT, and by contributor, from a noise deck's two raw files.
+
+    python3 benches/noise_table.py total   (benches/noise.sp: the IP with its drawn core)
+    python3 benches/noise_table.py table   (benches/noise_parts.sp: the IP of its schematic parts)
 
 The kit gives a fully-on nfet_g5v0d10v5 a negative thermal noise, so ngspice's own total reads
 low (or nan) with a switch of the enable logic on. The total here is the sum of every device
 whose integrated contribution is finite and not negative; the devices left out are counted and
 must all be logic devices (enable inverters, parks, pulls, the DAC's bit inverters and steering
-switches), or no figure is printed. Standard library only.
+switches), or no figure is printed. 'total' prints the total and the densities; 'table' adds
+each group's share, by the schematic's device names (the drawn core's are renumbered, so its
+devices fall in no group). Standard library only.
 """
 import math
 import os
@@ -91,7 +96,10 @@ def group_of(path):
     return "rest"
 
 
-def main():
+def main(mode):
+    if mode not in ("total", "table"):
+        print(f"noise_table: unknown mode {mode!r}; 'total' or 'table'")
+        return 2
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (folder / "run.log").read_text(errors="replace")
     if "noise_operating_point_held" not in log:
@@ -123,7 +131,7 @@ def main():
         power[group_of(path)] = power.get(group_of(path), 0.0) + value * value
     total = sum(power.values())
     print(f"noise_uv = {1e6 * math.sqrt(total):.6g}")
-    for name in [g for g, _ in GROUPS] + ["rest", "bench"]:
+    for name in ([g for g, _ in GROUPS] + ["rest", "bench"]) if mode == "table" else []:
         share = power.get(name, 0.0)
         print(f"noise_{name}_uv = {1e6 * math.sqrt(share):.6g}")
         print(f"noise_{name}_pct = {100 * share / total:.4g}")
@@ -141,4 +149,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1] if len(sys.argv) == 2 else ""))

@@ -79,6 +79,8 @@ WIDE = {"OUT": 2.0, "VDDO": 2.0, "VSSO": 2.0, "VDD": 0.6, "VSS": 0.6}
 CURRENT_NETS = ("OUT", "VDDO", "VSSO")
 CURRENT_M1 = 0.7
 CHANNEL_EDGE = 0.4   # ring's met1 to the nearest track pad
+EDGE_NETS = ("ENI", "ENB", "ST")  # the enable's nets, which swing rail to rail at each EN edge
+EDGE_SP = 3.0        # between an enable net's column and any other
 REGION_GAP = 2.0     # outer box to outer box: hvnwell.8 between n-wells, hvi.2a otherwise
 BAND_GAP = 2.0
 
@@ -561,24 +563,31 @@ def build_band(layout, index, band):
 # ---- routing: a met2 track a net in each channel, a met3 column a net across the bands -------
 
 def columns(wanted, keep_out, forced):
-    """An x for each net's column: near its pins, in order, apart by their widths, out of the
-    capacitors' span; forced ones as given."""
+    """An x for each net's column: near its pins, in order, apart by their widths (and the enable
+    nets' columns further from any other), out of the capacitors' span; forced ones as given."""
     placed = dict(forced)
-    taken = [(x - WIDE.get(n, COLUMN_W) / 2, x + WIDE.get(n, COLUMN_W) / 2) for n, x in forced.items()]
+    taken = [(x - WIDE.get(n, COLUMN_W) / 2, x + WIDE.get(n, COLUMN_W) / 2, n) for n, x in forced.items()]
+    keep_out = (*keep_out, None)
     for net, x in sorted(wanted.items(), key=lambda kv: kv[1]):
         if net in placed:
             continue
         half = max(WIDE.get(net, COLUMN_W), 0.49) / 2
         while True:
-            clash = [t for t in taken + [keep_out] if x - half - COLUMN_SP < t[1] and x + half + COLUMN_SP > t[0]]
+            clash = [t for t in taken + [keep_out] if x - half - space(net, t[2]) < t[1] and x + half + space(net, t[2]) > t[0]]
             if not clash:
                 break
             # past the clash by a hair more than the space: rounding must not leave it touching
-            x = max(t[1] for t in clash) + half + COLUMN_SP + 1e-6
+            x = max(t[1] + space(net, t[2]) for t in clash) + half + 1e-6
         x = g(x)
         placed[net] = x
-        taken.append((x - half, x + half))
+        taken.append((x - half, x + half, net))
     return placed
+
+
+def space(net, other):
+    # Keep an enable net's column EDGE_SP from any other: its full swing at each EN edge coupled
+    # 18 fF of column into vfn and kicked it 0.34 V below VSS (startup case b, tt)
+    return EDGE_SP if net in EDGE_NETS or other in EDGE_NETS else COLUMN_SP
 
 
 def main(path):
