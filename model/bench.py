@@ -215,9 +215,11 @@ def resistor_area(found, start, end):
 
 
 def mims(found):
-    sizes = [(w, l) for k, nets, w, l in found if k == "mim"]
+    """(w, l) of the two Miller capacitors: the MIMs with a plate on OUT (the zero resistors'
+    bypasses, between the summing nodes and the zero nodes, carry no slew current)."""
+    sizes = [(w, l) for k, nets, w, l in found if k == "mim" and "out" in nets]
     if len(sizes) != 2:
-        raise BenchError(f"the drawn core has {len(sizes)} MIM capacitors, not the two Miller capacitors")
+        raise BenchError(f"the drawn core has {len(sizes)} MIM capacitors on OUT, not the two Miller capacitors")
     return sizes
 
 

@@ -212,7 +212,10 @@ def test_drawn_devices_areas_and_capacitors():
     assert bench.gate_area(found, "nfet", "inp", "spr") == pytest.approx(40.0)
     assert bench.gate_area(found, "nfet", "inn", "xin_spl") == pytest.approx(40.0)
     assert bench.resistor_area(found, "xin_sn1", "xin_tn") == pytest.approx(0.5 * (18.5 + 18.5 + 20))
+    # the Miller capacitors are the two on OUT; the zero resistors' bypasses are not
     assert bench.mims(found) == [(18.0, 18.0), (17.0, 18.0)]
+    with pytest.raises(bench.BenchError, match="on OUT"):
+        bench.mims([one for one in found if not (one[0] == "mim" and one[2] == 17.0)])
     with pytest.raises(bench.BenchError, match="no pfet"):
         bench.gate_area(found, "pfet", "inp", "snr")
     with pytest.raises(bench.BenchError, match="can't be followed"):

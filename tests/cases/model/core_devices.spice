@@ -9,5 +9,7 @@ X6 xin_tn net_2 VSS sky130_fd_pr__res_high_po w=0.5 l=20
 X7 xout_sprz OUT sky130_fd_pr__cap_mim_m3_1 l=18 w=18
 X8 xout_snrz OUT sky130_fd_pr__cap_mim_m3_1 l=18
 + w=17
+X9 xout_spr xout_sprz sky130_fd_pr__cap_mim_m3_1 l=12 w=12
+X10 xout_snr xout_snrz sky130_fd_pr__cap_mim_m3_1 l=12 w=11
 C1 OUT VSS 1f
 .ends ed_core
