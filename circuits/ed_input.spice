@@ -82,9 +82,10 @@ XMFP5 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.
 XMFP6 FLB vfp FLT FLT sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * right: class-AB driver on its own lines van, vap, carries I_L and places GP and GN
-* MDN: 16 unit fingers (W=4 L=1) at ~2 uA, a quarter of the density of its van replica (the W/L
-* of one finger at 0.5 uA, in ed_lines): the translinear loop MN-MDN then idles MN (10 fingers)
-* near 10 uA (unit fingers, ratios in finger count: design review R7)
+* MDN: 14 unit fingers (W=4 L=1) at ~2 uA against its van replica (the W/L of one finger at
+* 0.5 uA, in ed_lines): the translinear loop MN-MDN then idles MN (10 fingers) near 10 uA (unit
+* fingers, ratios in finger count: design review R7). 16 with the 2 x 2 replicas idled it at
+* 11.3 uA and the IP drew 31.2 uA at tt, over the 30 uA stretch row
 XMDN1 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN2 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN3 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,18 +100,15 @@ XMDN11 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.5
 XMDN12 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN13 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDN14 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN15 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN16 GP van GN VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MDP: 8 fingers at ~2 uA against its vap replica (one finger's W/L at 0.5 uA): the loop MP-MDP
-* idles MP (24 fingers) near the same 10 uA; n-well at VDD, as its replica's
+* MDP: 6 fingers at ~2 uA against its vap replica (one finger's W/L at 0.5 uA): the loop MP-MDP
+* idles MP (24 fingers) near the same 10 uA (9.9 uA and 29.8 uA in all at tt; 7 fingers gave
+* 10.4 and 30.3 uA); n-well at VDD, as its replica's
 XMDP1 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP2 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP3 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP4 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP5 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDP6 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP7 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP8 GN vap GP VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS cascodes (nc): W/L 24, room over SN at ff_hot, where GN sits near 0.63 V
 XMNCL FLB nc SNL VSS sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -145,12 +143,14 @@ XMBR10 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20
 XMBR11 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBR12 SNR FLB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* summing-node clamps: a diode NMOS from SNL and from SNR to VSS, W=1 L=20; off in operation
+* summing-node clamps: a diode NMOS from SNL and from SNR to VSS, W=4 L=10; off in operation
 * (the nodes sit at 0.24 to 0.42 V, under the diode's threshold). At EN's rise they take the
 * P pair's current, which charged SNL to 2.2 V before the bottom mirror ran and stalled the
-* left branch: OUT overshot 66 mV at ff, 85 C, 3.0 V (startup case b, extracted core). One
-* each side, so that their leakage matches
-XMCL SNL SNL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCR SNR SNR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* left branch: OUT overshot 66 mV at ff, 85 C, 3.0 V (startup case b, extracted core). W=1
+* L=20 held SNL only to 2.04 V once the replica lines moved into the core, and OUT overshot
+* 103 mV at ff_hot (case b, extracted core); W=4 L=10 holds it to 1.45 V. One each side, so
+* that their leakage matches
+XMCL SNL SNL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCR SNR SNR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ed_input

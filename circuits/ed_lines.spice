@@ -31,7 +31,7 @@ XMVP1 vfp nb xsvp VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.
 XMVP2 xsvp nb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * van: driver NMOS replica over an MN finger replica (diode), each four fingers, 0.5 uA; with
-* MDN 16 and MN 10 fingers the loop idles MN near 10 uA
+* MDN 14 and MN 10 fingers the loop idles MN near 10 uA
 XMVAN1 van pb xsan VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMVAN2 xsan pb VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMRDN1 van van xdn VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -44,7 +44,7 @@ XMRON3 xon xan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8
 XMRON4 xon xan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vap: a replica of two MP fingers (eight fingers, four in parallel over four) under the driver
-* PMOS replica (four fingers), 0.5 uA; with MDP 8 and MP 24 fingers the loop idles MP near the
+* PMOS replica (four fingers), 0.5 uA; with MDP 6 and MP 24 fingers the loop idles MP near the
 * same 10 uA; n-wells at VDD, as MDP's
 XMROP1 xop xap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMROP2 xop xap VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

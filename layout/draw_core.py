@@ -364,7 +364,7 @@ BANDS = [
     # on vfp | MN, its disable pull and park, the current limit's sense copy, threshold device and
     # mirror on the output stage's substrate VSSO
     [("drive_n", "n", "VSS", [
-        alternating("GN", "GP", "van", 16),
+        alternating("GN", "GP", "van", 14),
         ("mos", 4, 1, ["xan", "xdn", "van", "xdn", "xan"], ["van"] * 4),
         ("mos", 4, 1, ["VSS", "xon", "xan", "xon", "VSS"], ["xan"] * 4),
         ("mos", 1, 0.5, ["vfn", "VSS", "van"], ["ENB", "ENB"]),
@@ -389,7 +389,7 @@ BANDS = [
         ("mos", 12, 1, ["SNR", "GN", "SNR", "SNR"], ["nc", "nc", "SNR"]),
         alternating("FLB", "FLT", "vfn", 6),
         ("mos", 4, 1, ["xvn", "xfn", "vfn", "xfn", "xvn"], ["vfn"] * 4),
-        ("mos", 1, 20, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])])],
+        ("mos", 4, 10, ["SNL", "VSS", "SNR"], ["SNL", "SNR"])])],
     # N pair MN1 (INP) and MN2 (INN), units of two W=10 L=2 fingers, A B B A
     [("pair_n", "n", "VSS", pair("n", 10, 2, [("sn1", "SPR", "INP"), ("sn2", "SPL", "INN"),
                                              ("sn2", "SPL", "INN"), ("sn1", "SPR", "INP")]))],
@@ -418,10 +418,12 @@ BANDS = [
         ("mos", 12, 8, ["vfn", "xsvn", "VDD", "xsan", "van"], ["pb"] * 4),
         ("mos", 12, 1, ["SPL", "SPL", "FLT", "SPL"], ["SPL", "pc", "pc"]),
         ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"])])],
-    # output PMOS: the class-AB driver PMOS | MP, its disable pull and park, the current limit's
-    # sense copy, mirror and threshold device in the output stage's well VDDO
+    # output PMOS: the class-AB driver PMOS with the replica stack that makes vap beside it (four
+    # fingers of the driver under eight of MP) and the parks of vfp and vap | MP, its disable pull
+    # and park, the current limit's sense copy, mirror and threshold device in the output stage's
+    # well VDDO
     [("drive_p", "p", "VDD", [
-        alternating("GP", "GN", "vap", 8),
+        alternating("GP", "GN", "vap", 6),
         ("mos", 4, 1, ["xap", "xdp", "vap", "xdp", "xap"], ["vap"] * 4),
         ("mos", 4, 1, ["VDD", "xop", "VDD", "xop", "VDD"], ["xap"] * 4),
         ("mos", 4, 1, ["xop", "xap", "xop", "xap", "xop"], ["xap"] * 4),
