@@ -41,6 +41,10 @@ XL VDDL VSSL ENL T5L T4L T3L T2L T1L T0L INPL OUTL OUTL ensign_drive
 Rll OUTL VDDL 10k
 Rlsl OUTL oll 300
 Cll oll 0 50p
+* a 1e13 ohm shunt from every node to ground: with OUT at a rail the current limit's mirrors
+* (ed_output) idle with no current, their diode nodes held only by gmin, and the operating point
+* at ss_cold did not converge (gmin and source stepping failed); 0.3 pA a node at 3.0 V
+.option rshunt=1e13
 .control
 set num_threads=1
 op
