@@ -359,22 +359,6 @@ def alternating(first, second, gate, count, w=4, l=1):
 MIRROR_ROWS = ("ABBAAB", "BAABBA")
 
 BANDS = [
-    # output NMOS: the class-AB driver NMOS with the replica stack that makes van beside it (four
-    # fingers of the driver over four of MN), the parks of vfn and van and the start-up's switch
-    # on vfp | MN, its disable pull and park, the current limit's sense copy, threshold device and
-    # mirror on the output stage's substrate VSSO
-    [("drive_n", "n", "VSS", [
-        alternating("GN", "GP", "van", 14),
-        ("mos", 4, 1, ["xan", "xdn", "van", "xdn", "xan"], ["van"] * 4),
-        ("mos", 4, 1, ["VSS", "xon", "xan", "xon", "VSS"], ["xan"] * 4),
-        ("mos", 1, 0.5, ["vfn", "VSS", "van"], ["ENB", "ENB"]),
-        ("mos", 1, 0.5, ["vfp", "pb"], ["ST"])]),
-     ("out_n", "n", "VSSO", [
-        fingers("VSSO", "GN", "OUT", 10),
-        ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"]),
-        ("mos", 1, 1, ["VSSO", "xns1", "xns2", "xns3", "XN"], ["GN"] * 4),
-        ("mos", 4, 1, ["YN", "VSSO", "GN"], ["YN", "YN"]),
-        ("mos", 4, 1, ["YP", "OUT"], ["XP"])])],
     # bottom summing mirror: MBL (SNL) and MBR (SNR), 12 + 12 fingers W=10 L=8 in two rows, and
     # beside it the vfn replica's mirror diode (W=12 L=8 at the mirror's density)
     [("mirror_n", "n", "VSS", mirror("VSS", "FLB", {"A": "SNL", "B": "SNR"}, MIRROR_ROWS[0]))],
@@ -400,29 +384,29 @@ BANDS = [
                                          {"a": ("sn1", "tn"), "b": ("sn2", "tn"), "c": ("sp1", "tp"), "d": ("sp2", "tp")})),
      ("zero", "n", "VSSO", series(1, 11, "PPPPPPPPPPNNNNNNNNNN", {"P": ("SPR", "SPRZ"), "N": ("SNR", "SNRZ")})
       + series(0.5, 9, "s" * 18, {"s": ("XP", "OUT")}) + series(0.5, 10.25, "n" * 8, {"n": ("OUT", "XN")}))],
-    # P pair MP1 (INP) and MP2 (INN) in their own well on tp, A B B A A B B A | floating PMOS half
-    [("pair_p", "p", "tp", pair("p", 10, 2, [("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
-                                                   ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP"),
-                                                   ("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
-                                                   ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP")])),
-     ("float_p", "p", "FLT", [alternating("FLT", "FLB", "vfp", 6)]),
-     # the vfp replica of the floating PMOS half (four fingers) in an n-well on its own source
-     ("float_r", "p", "xvp", [("mos", 4, 1, ["xvp", "xfp", "vfp", "xfp", "xvp"], ["vfp"] * 4)])],
-    # top summing mirror: MTL (SPL) and MTR (SPR), and the vfp replica's mirror diode beside it
-    [("mirror_p", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[0])
-      + [("mos", 12, 8, ["VDD", "xvp"], ["xvp"])])],
-    [("mirror_p2", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[1]))],
-    # P tail and the replica stacks' sources (pb units), folding cascodes
-    [("fold_p", "p", "VDD", [
-        ("mos", 12, 8, ["VDD", "VDD", "tp", "VDD", "tp", "tp"], ["VDD", "pb", "pb", "pb", "tp"]),
-        ("mos", 12, 8, ["vfn", "xsvn", "VDD", "xsan", "van"], ["pb"] * 4),
-        ("mos", 12, 1, ["SPL", "SPL", "FLT", "SPL"], ["SPL", "pc", "pc"]),
-        ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"])])],
-    # output PMOS: the class-AB driver PMOS with the replica stack that makes vap beside it (four
-    # fingers of the driver under eight of MP) and the parks of vfp and vap | MP, its disable pull
-    # and park, the current limit's sense copy, mirror and threshold device in the output stage's
-    # well VDDO
-    [("drive_p", "p", "VDD", [
+    # output NMOS, in the middle of the core beside the output PMOS, so that GP and GN stay short
+    # (at the bottom and the top they took 143 and 103 fF of wiring, and the falling edge at
+    # ff_hot settled 9% slower than on the schematic): the replica stack that makes van (four
+    # fingers of the driver over four of MN), the parks of vfn and van and the start-up's switch
+    # on vfp | MN, its disable pull and park, the current limit's sense copy, threshold device and
+    # mirror on the output stage's substrate VSSO
+    [("drive_n", "n", "VSS", [
+        ("mos", 4, 1, ["xan", "xdn", "van", "xdn", "xan"], ["van"] * 4),
+        ("mos", 4, 1, ["VSS", "xon", "xan", "xon", "VSS"], ["xan"] * 4),
+        ("mos", 1, 0.5, ["vfn", "VSS", "van"], ["ENB", "ENB"]),
+        ("mos", 1, 0.5, ["vfp", "pb"], ["ST"])]),
+     ("out_n", "n", "VSSO", [
+        fingers("VSSO", "GN", "OUT", 10),
+        ("mos", 1, 0.5, ["GN", "VSSO", "SNR"], ["ENB", "ENB"]),
+        ("mos", 1, 1, ["VSSO", "xns1", "xns2", "xns3", "XN"], ["GN"] * 4),
+        ("mos", 4, 1, ["YN", "VSSO", "GN"], ["YN", "YN"]),
+        ("mos", 4, 1, ["YP", "OUT"], ["XP"])])],
+    # the class-AB drivers: NMOS (14) | PMOS (6) with the replica stack that makes vap beside it
+    # (four fingers of the driver under eight of MP) and the parks of vfp and vap | output PMOS:
+    # MP, its disable pull and park, the current limit's sense copy, mirror and threshold device
+    # in the output stage's well VDDO
+    [("drive_nn", "n", "VSS", [alternating("GN", "GP", "van", 14)]),
+     ("drive_p", "p", "VDD", [
         alternating("GP", "GN", "vap", 6),
         ("mos", 4, 1, ["xap", "xdp", "vap", "xdp", "xap"], ["vap"] * 4),
         ("mos", 4, 1, ["VDD", "xop", "VDD", "xop", "VDD"], ["xap"] * 4),
@@ -434,6 +418,24 @@ BANDS = [
         ("mos", 1, 1, ["VDDO", "xps1", "xps2", "xps3", "XP"], ["GP"] * 4),
         ("mos", 4, 1, ["YP", "VDDO", "GP"], ["YP", "YP"]),
         ("mos", 4, 1, ["YN", "OUT"], ["XN"])])],
+    # P pair MP1 (INP) and MP2 (INN) in their own well on tp, A B B A A B B A | floating PMOS half
+    [("pair_p", "p", "tp", pair("p", 10, 2, [("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
+                                                   ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP"),
+                                                   ("sp1", "SNR", "INP"), ("sp2", "SNL", "INN"),
+                                                   ("sp2", "SNL", "INN"), ("sp1", "SNR", "INP")])),
+     ("float_p", "p", "FLT", [alternating("FLT", "FLB", "vfp", 6)]),
+     # the vfp replica of the floating PMOS half (four fingers) in an n-well on its own source
+     ("float_r", "p", "xvp", [("mos", 4, 1, ["xvp", "xfp", "vfp", "xfp", "xvp"], ["vfp"] * 4)])],
+    # P tail and the replica stacks' sources (pb units), folding cascodes
+    [("fold_p", "p", "VDD", [
+        ("mos", 12, 8, ["VDD", "VDD", "tp", "VDD", "tp", "tp"], ["VDD", "pb", "pb", "pb", "tp"]),
+        ("mos", 12, 8, ["vfn", "xsvn", "VDD", "xsan", "van"], ["pb"] * 4),
+        ("mos", 12, 1, ["SPL", "SPL", "FLT", "SPL"], ["SPL", "pc", "pc"]),
+        ("mos", 12, 1, ["SPR", "GP", "SPR", "SPR"], ["pc", "pc", "SPR"])])],
+    # top summing mirror: MTL (SPL) and MTR (SPR), and the vfp replica's mirror diode beside it
+    [("mirror_p", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[0])
+      + [("mos", 12, 8, ["VDD", "xvp"], ["xvp"])])],
+    [("mirror_p2", "p", "VDD", mirror("VDD", "FLT", {"A": "SPL", "B": "SPR"}, MIRROR_ROWS[1]))],
 ]
 PORTS = "VDD VSS VDDO VSSO INP INN pb pc nc nb SNL SNR OUT ENI ENB ST".split()
 CAP_BANDS = (7, 8)         # the Miller capacitors sit right of these bands, above the zero resistors
