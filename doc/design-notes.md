@@ -419,32 +419,43 @@ and low-C passives (ss_cold_rclow), ff 85 C 3.6 V with high-R and high-C passive
   enable_rail_excursion at most 141.7 mV.
 
 ## The drawn core
-layout/draw_core.py draws ed_core (ed_input and ed_output) with klayout.db; `make layout`
-writes build/layout/ed_core.gds, which is never committed. The kit's KLayout PCells need a
-package that is not installed, so the script draws its own thick-oxide MOS strips, tap rings,
-res_high_po segments and MIM capacitors from the kit's layer map and rules. The devices sit
-in regions, each in a guard ring of its own (p+ on the substrate, or n+ in the region's
-n-well), and the regions sit side by side in seven bands, from the bottom:
+layout/draw_core.py draws ed_core (ed_input, ed_lines and ed_output) with klayout.db; `make
+layout` writes build/layout/ed_core.gds, which is never committed. The kit's KLayout PCells need
+a package that is not installed, so the script draws its own thick-oxide MOS strips, tap rings,
+res_high_po segments and MIM capacitors from the kit's layer map and rules. The devices sit in
+regions, each in a guard ring of its own (p+ on the substrate, or n+ in the region's n-well),
+and the regions sit side by side in eleven bands, from the bottom. The replica stacks of
+ed_lines are drawn beside the devices that they copy (design review R24):
 
 | band | regions (ring net) | what is in them |
 |---|---|---|
-| 0 | mirror_n (VSS) | bottom summing mirror, MBL and MBR as 10 + 10 unit pairs A B B A A B B A A B, a dummy at each end |
-| 1 | fold_n (VSS), out_n (VSSO) | N tail (3 units, dummies), NMOS cascodes (dummies), floating NMOS half (6 fingers), driver NMOS (16), the summing-node clamps / MN (10, dummies), MNOFF, MKSNR |
-| 2 | pair_n (VSS) | N pair, two-finger units A B B A, a dummy at each end |
-| 3 | degeneration (VSS), zero (VSSO) | RN1, RN2, RP1, RP2 as 4 x 18.5 um segments each, interleaved a b b a a b b a and c d d c c d d c / RZP, RZN as 5 x 22 um |
-| 4 | pair_p (tp), float_p (FLT) | P pair, units A B B A A B B A in an n-well on tp / floating PMOS half (6 fingers) in an n-well on FLT (design review R20) |
-| 5 | mirror_p (VDD) | top summing mirror, as the bottom one |
-| 6 | fold_p (VDD), out_p (VDDO) | P tail, PMOS cascodes, driver PMOS (8) / MP (24, dummies), MPOFF, MKSPR |
+| 0 | drive_n (VSS), out_n (VSSO) | driver NMOS (14), the van replica (four driver fingers over four MN fingers), the parks of vfn and van, the start-up's switch on vfp / MN (10, dummies), MNOFF, MKSNR, the current limit's NMOS (sense copy of MN, threshold device, mirror into GN) |
+| 1, 2 | mirror_n, mirror_n2 (VSS) | bottom summing mirror, MBL and MBR as 6 + 6 two-finger units W=10 L=8 in two rows, A B B A A B over B A A B B A (one centre across and up), a dummy at each row's ends; the vfn replica's mirror diode (W=12 L=8) |
+| 3 | fold_n (VSS) | N tail (3 units), the replica stacks' nb sinks, NMOS cascodes, floating NMOS half (6) with its vfn replica (4) beside it, summing-node clamps (W=4 L=10) |
+| 4 | pair_n (VSS) | N pair, two-finger units A B B A, a dummy at each end |
+| 5 | degeneration (VSS), zero (VSSO) | RN1, RN2, RP1, RP2 as 8 x 9.25 um segments each, interleaved / RZP, RZN as 10 x 11 um, the limit's sense resistors RSP (18 x 9 um) and RSN (8 x 10.25 um) |
+| 6 | pair_p (tp), float_p (FLT), float_r (xvp) | P pair, units A B B A A B B A in an n-well on tp / floating PMOS half (6) in an n-well on FLT (design review R20) / its vfp replica (4) in an n-well on its own source |
+| 7, 8 | mirror_p, mirror_p2 (VDD) | top summing mirror, as the bottom one, and the vfp replica's mirror diode |
+| 9 | fold_p (VDD) | P tail, the replica stacks' pb sources, PMOS cascodes |
+| 10 | drive_p (VDD), out_p (VDDO) | driver PMOS (6), the vap replica (four driver fingers under eight MP fingers), the parks of vfp and vap / MP (24, dummies), MPOFF, MKSPR, the current limit's PMOS |
 
-The two Miller capacitors (18 x 18 um) stand side by side right of bands 4 and 5. Every
-device finger is a unit of its schematic device (parallel fingers merge in LVS; ratios are in
-finger counts). The output stage's NMOS and the zero resistors sit on a substrate of their
-own, VSSO, marked with 81/53 over their rings, so that extraction keeps VSSO apart from VSS.
-Routing is regular: each band has a channel of met2 tracks above its devices (drains,
-sources, resistor tops, the ring) and one below (gates, resistor bottoms), one track a net;
-met1 stubs rise or fall from each terminal to its track; each net that leaves its band has
-one met3 column, and each port's column runs to the top edge, where it is labelled. The core
-is 228.4 x 188.0 um, 42,948 um2 against the 0.05 mm2 budget.
+The two Miller capacitors (18 x 18 um) stand side by side right of bands 7 and 8, each with
+its zero resistor's bypass (12 x 12 um) above it: the bypass's bottom plate meets the Miller
+capacitor's top plate through a via3 array between them, and its top plate reaches its summing
+node's column by a met4 strap. Every device finger is a unit of its schematic device (parallel
+fingers merge in LVS; ratios are in finger counts). The output stage's devices and its
+resistors sit on a substrate of their own, VSSO, marked with 81/53 over their rings, so that
+extraction keeps VSSO apart from VSS. Routing is regular: each band has a channel of met2
+tracks above its devices (drains, sources, resistor tops, the ring) and one below (gates,
+resistor bottoms), one track a net; met1 stubs rise or fall from each terminal to its track;
+each net that leaves its band has one met3 column, and each port's column runs to the top
+edge, where it is labelled. The enable nets' columns (ENI, ENB, ST) keep 3 um from any other.
+The output current's nets (OUT, VDDO, VSSO) are sized for the current limit's 5 mA at most
+with the kit's average-current limits at a junction temperature of 90 C, from its technology
+LEF (met1 and met2 2.8 mA/um, met3 6.8 mA/um, via1 0.29 mA and via2 0.48 mA a cut): 2 um met2
+tracks and met3 columns, 0.7 um met1 on each device column (MN's drains carry 1 mA each), 2 x 2
+via1 from each column to its track and 3 x 4 via2 to the column. The core is 170.7 x 281.6 um,
+48,077 um2 against the 0.05 mm2 budget.
 
 Its own configuration, signoff/ed_core.toml (kind analog, the locked limits of the drawn
 core), runs the kit's KLayout deck and Magic's rules, LVS (Magic's extraction matched by
@@ -474,6 +485,24 @@ from the GDS that layout/draw_core.py builds.
   their track.
 - Seen in `signoff run signoff/ed_core.toml --only drc,lvs` while drawing (commit 6ff62f5 is
   the first that passes both); shows it: the CI run of commit b36a349.
+- Redrawing the robust core (`signoff run signoff/ed_core.toml --only drc,lvs` while drawing,
+  commits b0a8419 to 94fb358):
+  - Magic's LU.2 and LU.3 (diffusion within 15 um of a tap) failed in the two bands that held
+    the output devices once OUT, VDDO and VSSO had 2 um tracks: every region's ring spans its
+    band's channels. Fix: the output devices, the drivers and their replicas in bands of their
+    own, at the bottom and the top.
+  - m1.2 between a 0.7 um device column and the next strip's column, then nsdm.1, psdm.1 and
+    hvntm.2 in the wider gap. Fix: 0.1 um more room beside a wide end column, with the
+    implants and hvntm drawn across it.
+  - rpm.2 between resistors of different lengths in one region. Fix: resistors beside each
+    other at the segments' own gap, so that their rpm and psdm merge.
+  - m2.2 notches where a via1 pad and a via2 pad of one net sat 0.05 um apart on a 0.26 um
+    track. Fix: tracks as tall as their slot (0.37 um, the via2 pad).
+  - The script hung: a column pushed past a clash by exactly the space could, by rounding,
+    clash again forever. Fix: past it by a hair more.
+  - The core first came out 270.3 x 253.3 um (68,485 um2), its width set by the one-row
+    summing mirrors. Fix: each mirror in two mirrored rows, the capacitors beside the bands
+    that they overlap, shorter resistor segments: 48,077 um2.
 
 ## The parked core's operating point did not converge (blk_output)
 - Seen: on the extracted core, the blk_output bench's EN-low operating points failed (gmin
@@ -773,3 +802,106 @@ W=12 units, commit 81c6264; other devices, other draws), trim range at least 12.
 0.407 mV, trimmed -0.217 to +0.189 mV, across INP 0.25-2.75 V -2.61 to +4.67 mV, at -40 and
 85 C -1.20 to +1.14 mV. The model bench does not run with --schematic: it reads the drawn
 core's devices from ed_core, which on the schematic holds only the instances of its parts.
+
+## vfn kicked 0.34 V below VSS at EN's rise (row enable_rail_excursion, extracted core)
+- Seen: with the replica lines drawn in the core, startup case b at tt printed a rail
+  excursion of 339.2 mV at vfn (row 300 mV), case c 320.2 mV. `signoff sim
+  signoff/ensign_drive.toml startup --corner tt` on the extracted core of commit e23f285.
+- Cause: the extraction put 18.3 fF between vfn and ENB: their met3 columns ran side by side
+  the core's whole height. ENB falls by VDD at EN's rise, the moment the park on vfn lets go.
+- Fix: the enable nets' columns (ENI, ENB, ST) 3 um from any other column; vfn then has
+  5.3 fF to ENB. Case b at tt: 211.6 mV (the same run after the change).
+
+## OUT overshot 103 mV at enable at ff_hot with the lines in the core (startup case b)
+- Seen: 103.5 mV at ff_hot, case b, on the extracted core (row enable_overshoot, 10 mV),
+  where the schematic gave 5.46 mV. `signoff sim ... startup --corner ff_hot` on commit
+  e23f285's circuits with the column spacing above.
+- Cause: read from case b alone with its nodes written out: at EN's rise the P tail comes on
+  before the bottom mirror sinks, and SNL rose to 2.04 V; the summing-node clamps (W=1 L=20)
+  held too little of the P pair's current. GP fell to 1.81 V and OUT rose past its level, as
+  in the two sections on the enable overshoot above. The lines carry their extracted wiring
+  now (49 to 76 fF each, against the 10 fF estimated on the schematic of ed_bias); why the
+  schematic stays at 5.46 mV was not traced further.
+- Tried (case b at ff_hot, the clamps changed in the extracted netlist): W=2 L=10 5.64 mV,
+  W=4 L=4 3.00 mV, W=4 L=10 3.32 mV (SNL at most 1.45 V).
+- Fix: clamps W=4 L=10, drawn. Their leakage at the summing nodes' 0.24 to 0.42 V is eight
+  times the old clamps' and matched side to side; tracking stays at most 0.55 mV (ff_hot).
+- Shows it: startup at the five corners on the extracted core (commit 94fb358's circuits):
+  enable_overshoot 0.96 to 3.60 mV, enable_rail_excursion at most 214.3 mV.
+
+## Quiescent current over the 30 uA stretch row with the 2 x 2 replicas
+- Seen: 31.18 uA at tt (schematic) and 31.24 uA (extracted core, commit e23f285), the output
+  idle 11.3 uA: the series-parallel replica fingers idle the output about 10% higher than the
+  single fingers did.
+- Tried: drivers of 14 (NMOS) and 7 (PMOS) fingers: 30.26 uA, idle 10.37 uA at tt (iq bench,
+  extracted core).
+- Fix: drivers of 14 and 6 fingers: 29.82 uA at tt, idle 9.93 uA; at ss_cold 6.62 uA at INP
+  1.5 V and 5.97 and 6.01 uA at 0.25 and 2.75 V (iq at tt, ss_cold and ff_hot, extracted
+  core, commit 94fb358's circuits). The classab fault now exchanges the NMOS counts alone,
+  since the PMOS halves have six fingers each.
+
+## The swing bench's operating point failed at ss_cold
+- Seen: with the current limit and the replica lines together, the swing bench at ss_cold
+  printed no figure: gmin and source stepping failed, and ngspice's transient fallback found
+  every node at 0 V (its supplies' value at time zero), which the bench's power-up check
+  refused. Schematic and extracted core alike; each change alone converged.
+- Cause: with OUT at a rail the current limit's mirrors idle with no current, so their diode
+  nodes (YP, YN) are held only by the 1e-15 S of gmin.
+- Fix: the swing bench shunts every node by 1e13 ohm (0.3 pA a node at 3 V), as blk_output
+  does: 42.14 and 26.51 mV at ss_cold, 50.22 and 35.28 mV at tt (50.19 and 35.27 before).
+
+## The noise table by contributor on the extracted core
+- Seen: on the extracted core every core device fell in no group of the noise bench's table
+  (pairs, mirrors and the rest all 0 uV): extraction renumbers the devices.
+- Fix: a second deck, benches/noise_parts.sp, builds the IP of its schematic parts (ed_input,
+  ed_lines and ed_output under their own names) and prints the table; the noise bench prints
+  the total at OUT on the extracted core. At tt: 432.9 uV on the extracted core, 422.6 uV on
+  the schematic parts, of which the bias block 301.2 uV (the cascode lines' legs), the summing
+  mirrors 250.9 uV, the pairs and their resistors 88.6 uV, the cascodes 68.0 uV, the lines
+  63.5 uV, the damping (zero resistors) 54.2 uV (`signoff sim ... noise noise_parts --corner
+  tt`, commit 0192ea0).
+
+## The output idle over mismatch: a bench of its own
+- Seen: the iq bench runs six transients of two copies of the IP, about 3 minutes a run; 30
+  samples at two corners would have cost about 3 hours of CPU in CI.
+- Fix: benches/idle.sp, one IP built from its blocks with ammeters on VDDO and VSSO, one 25 us
+  transient, 12 s a run; at tt without mismatch it reads 9.930 uA, as the iq bench (9.930 uA).
+
+## The Miller capacitance budget
+The architecture first budgeted 2 to 3 pF of Miller capacitance in all; the circuit has kept
+1.3 pF (2 x 18 x 18 um) since three attempts toward the budget missed rows ("The full-scale
+step overshot at ff_hot", "Supply edges": 22 um kicked OUT 60.7 mV on a supply edge, 24 um
+took 1.21 us to recover, 26 um 1.43 us with settling at ss_cold 4.19 us), and that miss stood
+in the pending list. The architecture now sizes the Miller capacitors by slew, PSRR and
+stability with every passive load instead. Slew, PSRR at 100 kHz (the 30 dB stretch rows) and
+the phase margin row hold with 1.3 pF; the stability with every load is the loads bench's rows,
+where larger capacitors were tried once more ("50 pF straight on OUT"). The pending row of the
+old budget is gone.
+
+## The model's settling against the redrawn core (row model_settling)
+- Seen: the model bench at the five corners on the extracted core (`signoff sim
+  signoff/ensign_drive.toml model --corner C`), for three layouts of the same circuits:
+  1. Output devices and drivers in bands at the bottom and the top (commit 94fb358): 16.9% at
+     ff_hot (model 0.763 us, transistors 0.919 us, both falling edges), 2.0 to 5.1% elsewhere.
+     The falling edge at ff_hot undershot 17.7 mV at 0.6 us and rang back; the schematic of
+     the same circuits settles it in 0.839 us. GP and GN carried 143 and 103 fF of wiring
+     (96 and 86 fF in the signed-off core): they ran from the bottom band to the top one.
+     Taking the clamps, the bypass capacitors, the limit's pulls or 16/8 drivers out of the
+     extracted netlist moved the falling edge by under 1%.
+  2. The output bands in the middle, beside each other (GP 115 fF, GN 85 fF): falling edge at
+     ff_hot 0.893 us, the row 15.2% at ff_hot.
+  3. Both drivers in one band beside MP (GP 98 fF, GN 77 fF), kept: falling edge at ff_hot
+     0.847 us and the row 11.8% there, 4.5% tt, 6.7% ss_cold, 2.3% ss_hot, but 17.3% at
+     ff_cold, where the model's rising edge (1.153 us) is now the worse edge against the
+     transistors' falling one (0.983 us; their rising edge 0.901 us).
+- Cause, as far as read: the transistors' rising edge is faster than the model's at ff_cold
+  (slew with both pairs on 5.3 V/us against the model's 3.7; the tails over the Miller
+  capacitors alone would give 4.8 V/us). The model takes the slew current as the fully steered
+  tails and loses 0.54 pF of it to the nodes that follow OUT (C_x, from the schematic parts'
+  fast ramp); the redrawn core delivers more than the tails into the Miller capacitors while
+  OUT rises. Without the bypass capacitors the transistors still slew at 5.4 V/us (settle
+  deck at ff_cold, extracted netlist edited). Where the extra current comes from was not
+  traced. In the signed-off core the transistors' rising edge took 1.032 us at ff_cold and
+  the model's 1.135 us (10%).
+- Open: row model_settling is pending at 17.3% (ff_cold); the model's slew needs the current
+  that the redrawn core's summing branches add while OUT rises.
