@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 VENV    := build/venv
 PYTEST  := $(VENV)/bin/python -m pytest
 
-.PHONY: all signoff layout layout-picture test pytest venv accuracy psrr-mismatch offset-200 crossings crossing-runs \
+.PHONY: all signoff layout layout-picture test pytest venv accuracy psrr-mismatch offset-200 noise-table crossings crossing-runs \
         results-table datasheet clean
 
 all: signoff
@@ -58,6 +58,12 @@ accuracy:
 # figures CI holds in rows psrr_vdd_dc_mismatch and psrr_vss_dc_mismatch.
 psrr-mismatch:
 	signoff sim $(CONFIG) psrr --corner ss_cold --samples 30
+
+# Design review R29: the noise at OUT by contributor at tt, on the IP built of its schematic
+# parts (noise_parts; the drawn core's devices are renumbered, so the sign-off's noise bench
+# prints the total alone)
+noise-table:
+	signoff sim $(CONFIG) noise_parts --corner tt
 
 # A longer run than CI's (architecture, verification plan; design review R13); its results
 # are quoted, failures too, in the design review table with the date of the run.

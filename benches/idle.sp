@@ -41,13 +41,13 @@ set num_threads=1
 save v(out) vaddo#branch vavsso#branch v(xbias.rbs)
 
 * power up and settle
-tran 20n 25u uic
+tran 20n 20u uic
 
 * measure over the last 1 us: the mean of the output stage's two port currents
-meas tran ivddo_a avg vaddo#branch from=24u to=25u
-meas tran ivsso_a avg vavsso#branch from=24u to=25u
-meas tran vout_a avg v(out) from=24u to=25u
-meas tran rbs_a avg v(xbias.rbs) from=24u to=25u
+meas tran ivddo_a avg vaddo#branch from=19u to=20u
+meas tran ivsso_a avg vavsso#branch from=19u to=20u
+meas tran vout_a avg v(out) from=19u to=20u
+meas tran rbs_a avg v(xbias.rbs) from=19u to=20u
 let iout_ua = 0.5e6*(ivddo_a + ivsso_a)
 let ibias_ua = 1e6*rbs_a/70.9k
 let track_mv = 1000*abs(vout_a - 1.5)

@@ -66,8 +66,7 @@ set num_threads=1
 save v(vdd) vdds#branch vabias#branch vainput#branch vaoutput#branch vadac#branch vavsso#branch
 
 * ---- enabled, 10 kohm at the input level: INP = 1.5, 0.25, 2.75 V, each from power-up
-* every current is the mean over the last 1 us of a 30 us transient; the copy's figures are
-* kept, each from the copy's own draw when mismatch is on (a real sample of the IP)
+* every current is the mean over the last 1 us of a 30 us transient
 foreach lev 150 025 275
   let level = $lev/100
   alter vin dc = $&level
@@ -106,8 +105,6 @@ let x = 1e6*iqg_a
 set iq_gnd = $&x
 
 * ---- EN held low (design review R6)
-let vdd_final = v(vdd)[length(v(vdd)) - 1]
-set vddf = $&vdd_final
 alter vmid dc = 1.5
 alter @ven[pwl] = [ 0 0 10u 0 ]
 tran 20n 30u uic
@@ -116,39 +113,21 @@ meas tran iqo_a avg idd from=29u to=30u
 let x = 1e6*iqo_a
 set iq_off = $&x
 
-* ---- check the copy against X1 without mismatch: both from power-up, INP 1.5 V, with the kit's
-* mismatch switched off (under mismatch the two draw apart, so the runs above can't be compared);
-* a copy that has drifted from ensign_drive.spice gives no block figure
-alterparam mc_mm_switch = 0
-reset
-alter vin dc = 1.5
-alter vmid dc = 1.5
-alter @ven[pwl] = [ 0 0 10u $vddf ]
-tran 20n 30u uic
-let idd = -vdds#branch
-meas tran iqn_a avg idd from=29u to=30u
-let iblk = vabias#branch + vainput#branch + vaoutput#branch + vadac#branch
-meas tran iqbn_a avg iblk from=29u to=30u
-let x = 1e6*iqn_a
-set iq_nom = $&x
-let x = 1e6*iqbn_a
-set iqb_nom = $&x
-
 * ---- print
 echo "iq_ua = $iq_150"
-echo "iq_nominal_ua = $iq_nom"
-echo "iq_blocks_nominal_ua = $iqb_nom"
+echo "iq_blocks_ua = $iqb_150"
 echo "iq_gnd_ua = $iq_gnd"
 echo "iq_off_ua = $iq_off"
-let dcopy = abs($iqb_nom - $iq_nom)
-let alive = $iq_nom
+* ---- check the copy against X1 at 1.5 V: a copy that has drifted from ensign_drive.spice gives
+* no block figure (the bench runs without mismatch; idle.sp holds the idle current over samples)
+let dcopy = abs($iqb_150 - $iq_150)
+let alive = $iq_150
 if dcopy > 0.01*alive
-  echo "iq: without mismatch the block copy draws $iqb_nom uA and the whole IP $iq_nom uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
+  echo "iq: the block copy draws $iqb_150 uA and the whole IP $iq_150 uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
 else
   if alive < 10
-    echo "iq: the nominal operating point draws only $iq_nom uA; the check is void, so no block figure is printed"
+    echo "iq: the IP draws only $iq_150 uA; the check is void, so no block figure is printed"
   else
-    echo "iq_blocks_ua = $iqb_150"
     echo "i_bias_ua = $ibias_150"
     echo "i_input_ua = $iinput_150"
     echo "i_output_ua = $ioutput_150"

@@ -78,7 +78,7 @@ foreach lev 025 150 275
     * check the operating point against a power-up transient, once a level, with 50 pF and
     * 5 kohm straight on OUT: the heaviest DC load of the set, farthest from the idle state
     if k = 9
-      tran 20n 60u uic
+      tran 20n 40u uic
       let n = length(time)
       let ib_tr = 1e6*v(x1.xbias.rbs)[n-1]/70.9k
       let out_tr = v(out)[n-1]
