@@ -1,4 +1,4 @@
-* idle: output stage idle current, one sample of mismatch a run (row output_idle_mismatch)
+* idle: output stage idle current, one sample of mismatch a run (rows output_idle, output_idle_mismatch)
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
 .include ../circuits/ed_bias.spice

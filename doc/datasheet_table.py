@@ -118,8 +118,14 @@ def span(figures_at):
             where = next(where for where in figures_at if rt.at_corner(where, corner))
             return None, found[0], None, where.replace(",", "") if where != corner else f"{corner} only"
         return min(found), sorted(found)[len(found) // 2], max(found), f"{len(found)} samples at {corner}, typ the median"
+    if all(len(found) > 1 for found in present.values()):
+        # samples at several corners: min and max over them all, typ the median at tt
+        every = [value for found in present.values() for value in found]
+        typ = sorted(present["tt"])[len(present["tt"]) // 2] if "tt" in present else None
+        note = " and ".join(f"{len(found)} samples at {corner}" for corner, found in present.items())
+        return min(every), typ, max(every), note + (", typ the median at tt" if typ is not None else "")
     if any(len(found) > 1 for found in present.values()):
-        raise SheetError("samples at more than one corner")
+        raise SheetError("samples at one corner beside single figures at another")
     numbers = [found[0] for found in present.values()]
     typ = at_tt[0][1] if at_tt else None
     note = "" if len(present) == len(rt.CORNERS) else f"{len(present)} corners"

@@ -2,9 +2,11 @@ ENSIGN-DRIVE design review table
 ================================
 
 The findings of the design reviews (Design review of the ENSIGN-DRIVE plan: R1 to R13 on the
-plan, R14 to R19 on the first circuit, R20 and R21 on the repaired input stage) and of a
+plan, R14 to R19 on the first circuit, R20 and R21 on the repaired input stage, R22 to R25 on
+the signed-off design, R27 and R29 to R32 on the plan beyond the specification) and of a
 second reading of the plan (S1), with the fix, what in this project covers each, and its
-status. Severity: *high*, a binding row or the buffer's function fails in an ordinary case;
+status. R26, R28, R33 and R34 belong to load range B and R35 to the drawn trim DAC, which are
+not built yet (signoff/pending). Severity: *high*, a binding row or the buffer's function fails in an ordinary case;
 *medium*, a margin, a mode change or a figure that can't be trusted; *low*, a fault of a bench
 or a document with no effect on the circuit. Figures are from the whole sign-off run of
 commit 81c6264 (CI on a clean clone, schematic with estimated wire loads) unless another run
@@ -15,6 +17,9 @@ blk_output's block under test on the schematic parts), as "drawn core". The mode
 (R1, R4, R5, R13, R19) are the model bench's in the whole sign-off run of commit 7a4f6e9 (CI on a
 clean clone, the same circuits and drawn core as b36a349), as "model". Each bench runs
 alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
+The rows R22 to R32 give the whole sign-off run of commit 7ffce5e (CI on a clean clone; the
+robust core drawn and extracted with capacitances, ed_bias and ed_trim as schematics), as
+"robust core"; its earlier rows' figures are in the README.
 "Covered" means that the named bench, row, test or make target runs and prints the figure.
 
 .. list-table::
@@ -67,8 +72,8 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - the output idle set by W/L ratios of unlike devices, off by the kit's binning
      - medium
      - unit fingers W = 4 L = 1 in both class-AB loops, ratios in finger count
-     - iq (iout_ua), row output_idle; the planted fault classab_ratio_exchanged
-     - met, fault caught: output idle 6.56 (ss_cold) to 15.16 uA (ff_hot) at 1.5 V; the planted fault moves it to 3.2 uA at ss_cold and the faults check caught it (1 of 1)
+     - idle (iout_ua), row output_idle; the planted fault classab_ratio_exchanged
+     - met, fault caught (robust core): output idle 6.62 (ss_cold) to 14.48 uA (ff_hot) at 1.5 V; the planted fault (the NMOS driver's and floating half's finger counts exchanged) moves it to 3.90 uA at ss_cold and the faults check caught it
    * - R8
      - the function staircase's level 1 not timed from the EN edge
      - low
@@ -110,7 +115,7 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - high
      - summing mirrors with inputs in the left branch; floating source and driver on their own replica lines
      - rows output_idle, output_idle_in025, output_idle_in275 (iq); row floating_share (blk_input); the W/L scaling run and the loop's equation (design notes); the planted fault re-based
-     - met: idle 5.89 to 15.16 uA over the five corners and three input levels; each half of the floating source at least 35.9% (ss_cold); the W/L run lands within 0.4% of the loop's prediction (design notes)
+     - met (robust core): idle 5.97 to 14.48 uA over the five corners and three input levels; each half of the floating source at least 36.0% (ff_hot); the W/L run lands within 0.4% of the loop's prediction (design notes, on the first circuit)
    * - R15
      - a 100 mV edge on either rail kicks OUT by about 50 mV
      - medium
@@ -152,13 +157,68 @@ alone as ``signoff sim signoff/ensign_drive.toml BENCH --corner C``.
      - medium
      - recounted at 30.0 uA; replica stacks at 0.5 uA
      - iq (i_bias_ua, i_input_ua, i_output_ua, i_dac_ua beside iq_ua); rows quiescent and quiescent_stretch
-     - met: 29.80 uA at tt: bias 5.87, input stage 13.42, output 10.26, DAC 0.25 uA, against 5.5, 14, 10 and 0.5
+     - met (robust core): 29.82 uA at tt: bias 4.12, input stage with the replica lines 15.51, output 9.94, DAC 0.25 uA (the first circuit: bias with the replicas 5.87, input stage 13.42, output 10.26), against 5.5, 14, 10 and 0.5
    * - S1
      - no gated row checked that OUT equals INP away from tt
      - high
      - no settling figure when \|OUT - INP\| exceeds 1 mV at the end of a level; a tracking row at every corner
      - function and settle; row tracking_corners
      - met: \|OUT - INP\| at most 0.49 mV (ff_hot) at the five corners
+
+   * - R22
+     - output noise quoted in a cut band (1 Hz-1 MHz); the summing mirrors, undegenerated, carry most of the noise and of the offset
+     - medium
+     - noise quoted at OUT over 1 Hz-100 MHz by a bench and by the model; degenerated summing mirrors tried (a 0.1 V drop, pc, nc and the replicas moved with it) and not kept: they stalled the enable (136 mV at ff_hot, three workarounds recorded)
+     - noise bench, row output_noise (300 uV); the model bench (model_noise_out_*); ``make noise-table``; offset bench (row offset_untrimmed_sigma)
+     - open: 407 to 461 uV rms at OUT (robust core), pending with three attempts; untrimmed offset sigma 2.64 mV over 30 samples against the 2.5 mV budget (pending); design notes, "Degenerated summing mirrors stalled the enable" and "Output noise over the full band"
+   * - R23
+     - no current limit: a shorted pin drew 10-11.5 mA at ff_cold
+     - high
+     - a sensed copy of MP and of MN returns to OUT through a resistor; its drop turns on a device that pulls GP up or GN down through a 1:1 mirror; output wires sized for 5 mA by the kit's current densities
+     - short bench, rows short_source and short_sink (2 to 5 mA); settle bench's peaks ip_peak_*, in_peak_*
+     - met: 2.93 to 3.73 mA sourcing, 2.81 to 3.61 mA sinking (robust core)
+   * - R24
+     - the output idle current spreads with mismatch (sigma 7.5% at tt); its replicas single fingers in ed_bias
+     - medium
+     - the replica stacks in ed_lines inside the core, drawn beside the devices that they copy, each replica finger four unit fingers
+     - idle bench over 30 samples at tt and ss_cold, row output_idle_mismatch
+     - met: 5.85 to 11.24 uA over the 60 samples (robust core); the 2 x 2 replicas cut the spread only to 6.4% at tt (schematic; design notes, "The replica lines in the core")
+   * - R25
+     - light loads straight on OUT oscillate; the specification's 300 ohm hides it
+     - high
+     - a 0.30 pF bypass across each zero resistor, so the Miller path is capacitive again above about 15 MHz
+     - loads bench (13 loads, three levels, every -180 degree crossing), rows load_gain_margin and load_phase_margin; settle_light, row light_settling
+     - partly met: light loads no longer ring (light_settling 0.92 to 2.19 us); 50 pF straight on OUT keeps only 21.7 to 32.0 deg and 3.84 to 4.88 dB, and 20 pF straight 44.3 deg and 5.71 dB at ff_cold (robust core); pending with three attempts (design notes, "50 pF straight on OUT")
+   * - R27
+     - degenerated summing mirrors leave the right-branch cascodes no room at ff_hot
+     - medium
+     - the drop sized at 0.1 V from both ends; then not kept (R22)
+     - blk_input prints each right-branch cascode's saturation margin and the replicas'; stability prints the open-loop gain
+     - met without the degeneration: XMNCR at least 0.20 V and XMPCR 0.27 V over their knees at ff_hot (blk_input on the schematic parts, robust core run); replica margin at least 0.297 V at ss_cold; open-loop gain under the 80 dB budget at ss_hot, INP 2.75 V (75.5 dB, pending as a budget, as in the signed-off circuits)
+   * - R29
+     - the noise budget of 250 uV did not add up
+     - medium
+     - a row of 300 uV and a table by contributor
+     - ``make noise-table`` (noise_parts at tt); row output_noise
+     - open: at tt the bias block's cascode legs (pc, nc) give 301 uV and the summing mirrors 251 uV of 423 uV on the schematic parts (``signoff sim ... noise noise_parts --corner tt``, commit 0192ea0); the design review's split had missed the legs
+   * - R30
+     - a 2 us recovery from a short is shorter than the slew back
+     - medium
+     - the recovery held to the settling row's 5 us, the limit's release included
+     - short bench, row short_recovery
+     - met: at most 2.54 us (ss_cold, robust core)
+   * - R31
+     - the load set's heaviest leg (2 kohm) was above the limit's floor
+     - medium
+     - the set's resistive leg is 5 kohm; the limit never acts on a settled load of the set
+     - loads bench (5 kohm straight on OUT at every level, its power-up transient); short bench
+     - met: the limit acts at 2.81 mA at least, against 0.55 mA into 5 kohm at 2.75 V; the loads bench's operating points with 50 pF and 5 kohm agree with their power-up transients
+   * - R32
+     - a 1 mA limit would act on the specification's load while slewing
+     - high
+     - the limit above 2 mA at every corner
+     - settle bench, MP's and MN's peak current on each edge (ports VDDO, VSSO)
+     - met: peaks at most 0.83 mA (ff_hot, falling edge) against a limit of at least 2.81 mA (robust core)
 
 Also found with R19: one DAC trims both pairs at 1.5 V, so at the ends of the input range the
 trimmed offset is several millivolts. The README and the datasheet state where the offset is

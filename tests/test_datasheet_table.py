@@ -25,8 +25,18 @@ def test_span_of_samples_and_of_one_corner():
     assert sheet.span({"tt, sigma of 30 samples": (3.17, "mV")}) == (None, 3.17, None, "tt sigma of 30 samples")
     with pytest.raises(sheet.SheetError):
         sheet.span({})
-    with pytest.raises(sheet.SheetError, match="more than one corner"):
+    with pytest.raises(sheet.SheetError, match="beside single figures"):
         sheet.span({"tt sample 1": (1.0, "V"), "tt sample 2": (2.0, "V"), "ss_cold": (3.0, "V")})
+
+
+def test_span_of_samples_at_two_corners_in_both_orders():
+    a = {"tt sample 1": (9.0, "uA"), "tt sample 2": (11.0, "uA"), "tt sample 3": (10.0, "uA"),
+         "ss_cold sample 1": (6.0, "uA"), "ss_cold sample 2": (7.5, "uA")}
+    assert sheet.span(a) == (6.0, 10.0, 11.0, "3 samples at tt and 2 samples at ss_cold, typ the median at tt")
+    b = {"tt sample 1": (6.0, "uA"), "tt sample 2": (7.5, "uA"),
+         "ss_cold sample 1": (9.0, "uA"), "ss_cold sample 2": (11.0, "uA"), "ss_cold sample 3": (10.0, "uA")}
+    low, typ, high, _ = sheet.span(b)
+    assert (low, typ, high) == (6.0, 7.5, 11.0)
 
 
 def test_printout_reader():

@@ -462,9 +462,10 @@ core), runs the kit's KLayout deck and Magic's rules, LVS (Magic's extraction ma
 netgen), the extraction with capacitances, the row core_settling at tt, ss_cold and ff_hot
 (the settle bench around the extracted core, with ed_bias and ed_trim as schematics), and
 the layout fault (tests/faults/pair_finger_on_other_input.patch), which LVS catches. In the
-CI run of commit b36a349 it ended SIGNOFF PASS: DRC, LVS and extraction passed, core_settling
-read 1.40 us at tt, 2.23 us at ss_cold and 0.876 us at ff_hot (at most 5 us), and the fault
-was caught.
+CI run of commit 7ffce5e (the robust core) it ended SIGNOFF PASS: DRC, LVS and extraction
+passed, core_settling read 1.37 us at tt, 2.24 us at ss_cold and 0.847 us at ff_hot (at most
+5 us), and the fault was caught. The first drawn core (commit b36a349) had read 1.40, 2.23 and
+0.876 us.
 
 doc/ed_core_layout.png is the layout, drawn by layout/plot_layout.py (`make layout-picture`)
 from the GDS that layout/draw_core.py builds.
@@ -864,8 +865,12 @@ core's devices from ed_core, which on the schematic holds only the instances of 
 ## The output idle over mismatch: a bench of its own
 - Seen: the iq bench runs six transients of two copies of the IP, about 3 minutes a run; 30
   samples at two corners would have cost about 3 hours of CPU in CI.
-- Fix: benches/idle.sp, one IP built from its blocks with ammeters on VDDO and VSSO, one 25 us
-  transient, 12 s a run; at tt without mismatch it reads 9.930 uA, as the iq bench (9.930 uA).
+- Fix: benches/idle.sp, one IP built from its blocks with ammeters on VDDO and VSSO, one 20 us
+  transient, about 10 s a run; at tt without mismatch it reads 9.930 uA, as the iq bench
+  (9.930 uA). It also serves row output_idle at the five corners, so that the class-AB fault,
+  which reruns that row, no longer reruns the iq bench: the first whole CI run of the robust
+  core (commit 1e0e0eb) took 180 minutes of CPU time, over the 150 that a 2-core machine
+  allows in two hours.
 
 ## The Miller capacitance budget
 The architecture first budgeted 2 to 3 pF of Miller capacitance in all; the circuit has kept
