@@ -2,8 +2,7 @@
 * X1, the whole IP, gives the VDD current (rows quiescent, quiescent_stretch). Beside it a copy
 * of the IP built from its blocks takes each block's supply through its own 0 V ammeter, so every
 * block figure is read at ports that survive extraction of ed_core: no device is read by name.
-* Under mismatch X1 and the copy draw apart: the quiescent current is X1's sample, the block
-* figures and the output idle current the copy's. Not covered: the current while slewing.
+* Not covered: mismatch (the copy would draw its own), the current while slewing.
 .include ../circuits/ensign_drive.spice
 .include ../circuits/ed_core.spice
 
@@ -63,7 +62,7 @@ Vmid mid 0 dc 1.5
 
 .control
 set num_threads=1
-save v(vdd) vdds#branch vabias#branch vainput#branch vaoutput#branch vadac#branch vavsso#branch
+save vdds#branch vabias#branch vainput#branch vaoutput#branch vadac#branch vavsso#branch
 
 * ---- enabled, 10 kohm at the input level: INP = 1.5, 0.25, 2.75 V, each from power-up
 * every current is the mean over the last 1 us of a 30 us transient
@@ -79,20 +78,31 @@ foreach lev 150 025 275
   meas tran ivddo_a avg vaoutput#branch from=29u to=30u
   meas tran idac_a avg vadac#branch from=29u to=30u
   meas tran ivsso_a avg vavsso#branch from=29u to=30u
-  let x = 1e6*iq_a
-  set iq_$lev = $&x
-  let x = 1e6*(ibias_a + iinput_a + ivddo_a + idac_a)
-  set iqb_$lev = $&x
-  let x = 1e6*ibias_a
-  set ibias_$lev = $&x
-  let x = 1e6*iinput_a
-  set iinput_$lev = $&x
-  let x = 1e6*ivddo_a
-  set ioutput_$lev = $&x
-  let x = 1e6*idac_a
-  set idac_$lev = $&x
-  let x = 0.5e6*(ivddo_a + ivsso_a)
-  set iout_$lev = $&x
+  let iq_ua = 1e6*iq_a
+  let iq_blocks_ua = 1e6*(ibias_a + iinput_a + ivddo_a + idac_a)
+  let iout_ua = 0.5e6*(ivddo_a + ivsso_a)
+  if $lev = 150
+    echo "iq_ua = $&iq_ua"
+  end
+  * check the copy against X1: a copy that has drifted from ensign_drive.spice gives no figure
+  if abs(iq_blocks_ua - iq_ua) > 0.01*iq_ua
+    echo "iq: at INP $&level V the block copy draws $&iq_blocks_ua uA and the whole IP $&iq_ua uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
+  else
+    if $lev = 150
+      let i_bias_ua = 1e6*ibias_a
+      let i_input_ua = 1e6*iinput_a
+      let i_output_ua = 1e6*ivddo_a
+      let i_dac_ua = 1e6*idac_a
+      echo "iq_blocks_ua = $&iq_blocks_ua"
+      echo "i_bias_ua = $&i_bias_ua"
+      echo "i_input_ua = $&i_input_ua"
+      echo "i_output_ua = $&i_output_ua"
+      echo "i_dac_ua = $&i_dac_ua"
+      echo "iout_ua = $&iout_ua"
+    else
+      echo "iout_ua_in$lev = $&iout_ua"
+    end
+  end
 end
 
 * ---- 10 kohm to ground, INP = 1.5 V
@@ -101,8 +111,8 @@ alter vmid dc = 0
 tran 20n 30u uic
 let idd = -vdds#branch
 meas tran iqg_a avg idd from=29u to=30u
-let x = 1e6*iqg_a
-set iq_gnd = $&x
+let iq_gnd_ua = 1e6*iqg_a
+echo "iq_gnd_ua = $&iq_gnd_ua"
 
 * ---- EN held low (design review R6)
 alter vmid dc = 1.5
@@ -110,32 +120,7 @@ alter @ven[pwl] = [ 0 0 10u 0 ]
 tran 20n 30u uic
 let idd = -vdds#branch
 meas tran iqo_a avg idd from=29u to=30u
-let x = 1e6*iqo_a
-set iq_off = $&x
-
-* ---- print
-echo "iq_ua = $iq_150"
-echo "iq_blocks_ua = $iqb_150"
-echo "iq_gnd_ua = $iq_gnd"
-echo "iq_off_ua = $iq_off"
-* ---- check the copy against X1 at 1.5 V: a copy that has drifted from ensign_drive.spice gives
-* no block figure (the bench runs without mismatch; idle.sp holds the idle current over samples)
-let dcopy = abs($iqb_150 - $iq_150)
-let alive = $iq_150
-if dcopy > 0.01*alive
-  echo "iq: the block copy draws $iqb_150 uA and the whole IP $iq_150 uA, over 1% apart; the copy no longer matches ensign_drive.spice, so no block figure is printed"
-else
-  if alive < 10
-    echo "iq: the IP draws only $iq_150 uA; the check is void, so no block figure is printed"
-  else
-    echo "i_bias_ua = $ibias_150"
-    echo "i_input_ua = $iinput_150"
-    echo "i_output_ua = $ioutput_150"
-    echo "i_dac_ua = $idac_150"
-    echo "iout_ua = $iout_150"
-    echo "iout_ua_in025 = $iout_025"
-    echo "iout_ua_in275 = $iout_275"
-  end
-end
+let iq_off_ua = 1e6*iqo_a
+echo "iq_off_ua = $&iq_off_ua"
 .endc
 .end

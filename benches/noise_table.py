@@ -22,7 +22,7 @@ FREQUENCIES = {"1k": 1e3, "100k": 1e5, "1m": 1e6, "5m": 5e6}
 # contributor groups, by the device's path below the IP's instance x1 (schematic names)
 GROUPS = [
     ("pairs", r"xcore\.xin\.(xmn[12]|xmp[12]|xrn[12]|xrp[12])$"),
-    ("mirrors", r"xcore\.xin\.(xmtl\d+|xmtr\d+|xmbl\d+|xmbr\d+|xrtl|xrtr|xrbl|xrbr)$"),
+    ("mirrors", r"xcore\.xin\.(xmtl\d+|xmtr\d+|xmbl\d+|xmbr\d+)$"),
     ("floating", r"xcore\.xin\.(xmfn\d+|xmfp\d+)$"),
     ("cascodes", r"xcore\.xin\.(xmpcl|xmpcr|xmncl|xmncr)$"),
     ("damping", r"xcore\.xout\.xr\w*$"),
@@ -35,8 +35,7 @@ GROUPS = [
 ]
 # logic devices: switches and inverters, on or off, never in the signal path
 LOGIC = (r"xbias\.(xmen\d|xmep\d|xmk\w+|xmse|xmsu1|xmstc)$|xtrim\.(xmbn\d+|xmbp\d+|xmin\d+|xmip\d+|xmsl\d+|xmsr\d+)$"
-         r"|xcore\.xout\.(xmk\w+|xmpoff|xmnoff)$|xcore\.xlines\.(xmk\w+|xmstf|xmsh\w|xmsi\w+)$"
-         r"|xcore\.xin\.(xmstl|xmstr|xmsbl|xmsbr)$")
+         r"|xcore\.xout\.(xmk\w+|xmpoff|xmnoff)$|xcore\.xlines\.(xmk\w+|xmstf)$")
 
 
 def read_raw(path):
