@@ -8,8 +8,9 @@ model bench's printout at each corner (model/CORNER/command.log), and the tool's
 each row's limit. Two tables:
 1. every [[spec]] row but the stretch rows that repeat another row's figure, named as a user
    reads it (PARAMETERS) beside the row's own name: min and max over the five corners (or over
-   the samples), typ at tt, the unit, and where the figure comes from (extracted core,
-   schematic parts, or the model against the extracted core);
+   the samples), typ at tt, the unit, where the figure comes from (extracted core,
+   schematic parts, or the model against the extracted core), and a note of the samples and
+   of any condition narrower than the operating conditions (CONDITIONS);
 2. the model's figures beside the transistors' own, from the model bench at each corner.
 It judges nothing. A missing file, row or figure, or a garbled number, is an error.
 """
@@ -61,8 +62,8 @@ PARAMETERS = {
     "psrr_vss_dc": "VSS rejection at DC",
     "psrr_vdd_100k": "VDD rejection at 100 kHz",
     "psrr_vss_100k": "VSS rejection at 100 kHz",
-    "swing_high": "Output swing, drop from VDD into 10 kohm",
-    "swing_low": "Output swing, rise from VSS into 10 kohm",
+    "swing_high": "Output swing, drop from VDD, 10 kohm to VSS",
+    "swing_low": "Output swing, rise from VSS, 10 kohm to VDD",
     "quiescent": "Supply current, enabled, no load current",
     "startup": "Start-up time, power-up or enable",
     "model_settling": "Model against transistors, settling time",
@@ -97,6 +98,20 @@ PARAMETERS = {
     "short_recovery": "Recovery from a short to 1 mV",
     "output_noise": "Output noise, 1 Hz to 100 MHz, INP 1.5 V",
     "output_idle_mismatch": "Output stage idle current over mismatch",
+}
+
+
+# the conditions of rows taken under less than the operating conditions' whole range, in the note
+CONDITIONS = {
+    "offset_trimmed_cm": "each sample's worst by magnitude",
+    "offset_trimmed_temp": "each sample's worst by magnitude",
+    "psrr_vdd_dc": "INP 1.5 V",
+    "psrr_vss_dc": "INP 1.5 V",
+    "psrr_vdd_100k": "INP 1.5 V",
+    "psrr_vss_100k": "INP 1.5 V",
+    "psrr_vdd_dc_mismatch": "INP 1.5 V",
+    "psrr_vss_dc_mismatch": "INP 1.5 V",
+    "enable_overshoot": "INP 1.5 V from power-up (VDD ramps of 10 us and 1 ms) and a first enable, re-enable at INP 2.75 V",
 }
 
 
@@ -156,6 +171,7 @@ def characteristics(rows, figures, netlists, repeated, judged):
             low, typ, high, note = span(at)
         except SheetError as error:
             raise SheetError(f"row {name}: {error}") from None
+        note = ", ".join(words for words in (note, CONDITIONS.get(name)) if words)
         unit = next(iter(at.values()))[1]
         source = "model against the extracted core" if name == "model_settling" else \
             {"extracted core": "extracted core", "schematic parts": "schematic parts", "no core": "schematic",
@@ -209,6 +225,8 @@ def main(folder, commit, date):
         plain = {spec["figure"] for spec in specs if not spec.get("stretch")}
         repeated = {spec["name"] for spec in specs if spec.get("stretch") and spec["figure"] in plain}
         rows = rt.rows_of_config(".")
+        if stray := set(CONDITIONS) - {name for name, _ in rows}:
+            raise SheetError(f"CONDITIONS names rows the configuration does not: {sorted(stray)}")
         figures = rt.values((folder / "values.csv").read_text())
         judged = rt.verdicts((folder / "table.md").read_text())
         first = characteristics(rows, figures, rt.netlists_of_rows("."), repeated, judged)

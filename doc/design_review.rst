@@ -4,8 +4,8 @@ ENSIGN-DRIVE design review table
 The findings of the design reviews (Design review of the ENSIGN-DRIVE plan: R1 to R13 on the
 plan, R14 to R19 on the first circuit, R20 and R21 on the repaired input stage, R22 to R25 on
 the signed-off design, R27 and R29 to R32 on the plan beyond the specification) and of a
-second reading of the plan (S1), with the fix, what in this project covers each, and its
-status. R26, R28, R33 and R34 belong to load range B and R35 to the drawn trim DAC, which are
+second reading of the plan (S1) and of the datasheet (S2), with the fix, what in this
+project covers each, and its status. R26, R28, R33 and R34 belong to load range B and R35 to the drawn trim DAC, which are
 not built yet (signoff/pending). Severity: *high*, a binding row or the buffer's function fails in an ordinary case;
 *medium*, a margin, a mode change or a figure that can't be trusted; *low*, a fault of a bench
 or a document with no effect on the circuit. Figures are from the whole sign-off run of
@@ -219,6 +219,12 @@ robust core drawn and extracted with capacitances, ed_bias and ed_trim as schema
      - the limit above 2 mA at every corner
      - settle bench, MP's and MN's peak current on each edge (ports VDDO, VSSO)
      - met: peaks at most 0.83 mA (ff_hot, falling edge) against a limit of at least 2.81 mA (robust core)
+   * - S2
+     - re-enable at INP 1.5 V or below, or 1 us power-up with EN high, overshoots OUT far past 10 mV
+     - high
+     - none yet; FLT, FLB stay unparked while EN is low
+     - none: startup re-enables at 2.75 V
+     - open (pending)
 
 Also found with R19: one DAC trims both pairs at 1.5 V, so at the ends of the input range the
 trimmed offset is several millivolts. The README and the datasheet state where the offset is

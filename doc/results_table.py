@@ -6,9 +6,10 @@ RUN_FOLDER is what `signoff run signoff/ensign_drive.toml` leaves in
 build/signoff/ensign_drive/spec: values.csv (one figure per row and corner or sample) and
 table.md (the tool's own verdict on each row). This script judges nothing: each row's
 limit and status are copied from table.md, and the figures at each corner are laid out
-from values.csv. Its last column says which netlist of ed_core the row's bench simulates,
-read from the configuration and the bench's deck. A row in one file and not the other, a
-garbled number or a missing file is an error.
+from values.csv. A row that fails in a case its bench does not run has that case named
+after the status (CAVEATS). Its last column says which netlist of ed_core the row's bench
+simulates, read from the configuration and the bench's deck. A row in one file and not the
+other, a garbled number or a missing file is an error.
 """
 
 import csv
@@ -19,6 +20,11 @@ import tomllib
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 CONFIGS = ("signoff/ensign_drive.limits.toml", "signoff/ensign_drive.toml")
+
+# cases outside a row's bench that fail the row, named after the tool's status
+CAVEATS = {
+    "enable_overshoot": "in the benched cases, failing on a re-enable at INP 1.5 V or below",
+}
 
 
 class TableError(Exception):
@@ -140,6 +146,7 @@ def table(rows, figures, judged, netlists=None):
         if key not in judged:
             raise TableError(f"row {name} is not in the tool's table.md")
         limit, status = judged[key]
+        status = ", ".join(words for words in (status, CAVEATS.get(name)) if words)
         at = figures.get(name, {})
         unit = next(iter(at.values()))[1] if at else ""
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cell(at, corner) for corner in CORNERS)
@@ -153,6 +160,8 @@ def main(folder, commit, date):
     folder = pathlib.Path(folder)
     try:
         rows = rows_of_config(".")
+        if stray := set(CAVEATS) - {name for name, _ in rows}:
+            raise TableError(f"CAVEATS names rows the configuration does not: {sorted(stray)}")
         figures = values((folder / "values.csv").read_text())
         judged = verdicts((folder / "table.md").read_text())
         text = table(rows, figures, judged, netlists_of_rows("."))

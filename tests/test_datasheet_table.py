@@ -77,3 +77,22 @@ def test_characteristics_rows_limits_and_repeats():
         sheet.characteristics(rows, figures, {}, {"quiescent_stretch"}, {})
     with pytest.raises(sheet.SheetError, match="no figure"):
         sheet.characteristics(rows, {}, {}, {"quiescent_stretch"}, judged)
+
+
+def test_a_rows_conditions_follow_its_samples_note():
+    figures = {"psrr_vss_dc_mismatch": {f"ss_cold sample {k}": (v, "dB") for k, v in enumerate([78.4, 123.2, 92.8])},
+               "psrr_vss_dc": {c: (v, "dB") for c, v in zip(sheet.rt.CORNERS, (120.6, 106.3, 92.9, 106.1, 116.0))},
+               "swing_low": {c: (v, "mV") for c, v in zip(sheet.rt.CORNERS, (35.3, 26.5, 46.6, 25.4, 43.7))}}
+    rows = [(name, name) for name in figures]
+    judged = {name: ("at least 60", "met") for name in figures}
+    lines = sheet.characteristics(rows, figures, {name: "extracted core" for name in figures}, set(), judged)
+    assert lines[2].endswith("| 3 samples at ss_cold, typ the median, INP 1.5 V |")
+    assert lines[3].endswith("| extracted core | INP 1.5 V |")
+    assert lines[4] == "| Output swing, rise from VSS, 10 kohm to VDD | swing_low | at least 60 | 25.4 | 35.3 | 46.6 | mV | extracted core |  |"
+
+
+def test_conditions_of_a_row_the_configuration_lacks_fail(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(HERE.parent)
+    monkeypatch.setitem(sheet.CONDITIONS, "no_such_row", "INP 1.5 V")
+    assert sheet.main(tmp_path, "0000000", "2026-12-26") == 1
+    assert "names rows the configuration does not: ['no_such_row']" in capsys.readouterr().err

@@ -97,3 +97,18 @@ def test_each_rows_core_netlist_read_from_its_bench(tmp_path):
     (tmp_path / "benches" / "settle.sp").unlink()
     with pytest.raises(results_table.TableError, match="settle.sp does not exist"):
         results_table.netlists_of_rows(tmp_path)
+
+
+def test_a_caveat_follows_the_tools_status_and_only_its_row():
+    figures = {"enable_overshoot": {"tt": (1.7, "mV")}, "startup": {"tt": (2.6, "us")}}
+    judged = {"enable_overshoot": ("at most 10", "met on the schematic"), "startup": ("at most 10", "met on the schematic")}
+    lines = results_table.table([("startup", "startup"), ("enable_overshoot", "enable_overshoot")], figures, judged).splitlines()
+    assert lines[2].endswith("| met on the schematic |")
+    assert lines[3].endswith("| met on the schematic, " + results_table.CAVEATS["enable_overshoot"] + " |")
+
+
+def test_a_caveat_on_a_row_the_configuration_lacks_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(HERE.parent)
+    monkeypatch.setitem(results_table.CAVEATS, "no_such_row", "in no case")
+    assert results_table.main(tmp_path, "0000000", "2026-12-26") == 1
+    assert "names rows the configuration does not: ['no_such_row']" in capsys.readouterr().err

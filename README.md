@@ -26,8 +26,8 @@ enough: 50 pF straight on OUT, with no series resistor, keeps a phase margin of 
 Where the offset is trimmed: at INP = 1.5 V and 27 C (tt supply), by the two-code procedure in
 trim/, to within 0.5 mV of zero (row offset_trimmed). One DAC trims both input pairs there, so
 away from that point the trimmed offset is larger. Over 30 samples at tt on the extracted core
-(the sign-off run below): -0.229 to +0.186 mV at 1.5 V and 27 C; -3.95 to +3.09 mV across INP
-0.25 to 2.75 V (offset_trimmed_cm); -1.14 to +1.28 mV at -40 and 85 C, INP 1.5 V
+(the sign-off run below): -0.229 to +0.186 mV at 1.5 V and 27 C; within ±3.95 mV across INP
+0.25 to 2.75 V (offset_trimmed_cm); within ±1.29 mV at -40 and 85 C, INP 1.5 V
 (offset_trimmed_temp).
 
 Every block is SPICE written by hand, one block a file, with the reason for each size beside
@@ -92,20 +92,21 @@ drawn and extracted with its capacitances and ed_bias and ed_trim as schematics;
 over 30 fixed-seed mismatch samples at tt, the supply-rejection mismatch rows over 30 at
 ss_cold, the output idle over mismatch over 30 at tt and 30 at ss_cold. The limit and the
 status of each row are the sign-off tool's, which says "on the schematic" because ed_bias and
-ed_trim are simulated from their schematics. The last column names the netlist of ed_core that
+ed_trim are simulated from their schematics; after the status of enable_overshoot stands the
+case, outside its bench, that fails it. The last column names the netlist of ed_core that
 the row's bench simulates: the extracted core, or the schematic parts ed_input, ed_lines and
 ed_output in the block benches that read devices by name (design review R17). Stretch rows
 gate nothing. Rows from function_tt to psrr_vss_100k_stretch are the specification's (locked);
 the rest are the project's own, from the architecture's block budgets and the design reviews.
 
 The run's verdict: **SIGNOFF OPEN**, not signed off. Every locked row but one is met at every
-corner, the stretch rows among them. The exception is model_settling: the model bench agrees
-with the transistors within 6.7% at four corners and 17.3% at ff_cold, against 15%, because
-the redrawn core's rising edge is faster than the model's slew knows (design notes, "The
-model's settling against the redrawn core"). Of the project's new rows, the current limit
-(short_source, short_sink, short_recovery), light_settling and output_idle_mismatch are met;
-load_gain_margin and load_phase_margin miss with 50 pF (and at two corners 20 pF) straight on
-OUT, and output_noise misses at 407 to 461 uV against 300 uV. Each miss stands in
+corner, the stretch rows among them, the supply-rejection stretch rows at INP 1.5 V only. The
+exception is model_settling: the model bench agrees with the transistors within 6.7% at four
+corners and 17.3% at ff_cold, against 15%, because the redrawn core's rising edge is faster
+than the model's slew knows (design notes, "The model's settling against the redrawn core").
+Of the project's new rows, the current limit (short_source, short_sink, short_recovery),
+light_settling and output_idle_mismatch are met; load_gain_margin and load_phase_margin miss
+with 50 pF (and at two corners 20 pF) straight on OUT, and output_noise misses at 407 to 461 uV against 300 uV. Each miss stands in
 signoff/pending with its three recorded attempts. Both planted faults were caught
 (classab_ratio_exchanged, a slip in the drawn core's class-AB ratio, by output_idle;
 miller_halved, the Miller capacitors drawn at half their area, by phase_margin). In the same run
@@ -161,7 +162,7 @@ KLayout deck and Magic's rules), LVS and extraction pass, row core_settling read
 | output_idle_mismatch | at least 5, at most 20 | uA | 8.973 .. 11.24 (30 samples) | 5.851 .. 7.748 (30 samples) | - | - | - | met on the schematic | extracted core |
 | supply_edge | at most 60 | mV | 50.62 | 53.08 | 53.86 | 47.95 | 43.06 | met on the schematic | extracted core |
 | supply_edge_recovery | at most 1 | us | 0.6242 | 0.7998 | 0.9595 | 0.4395 | 0.443 | met on the schematic | extracted core |
-| enable_overshoot | at most 10 | mV | 1.699 | 1.128 | 1.234 | 0.9139 | 3.104 | met on the schematic | extracted core |
+| enable_overshoot | at most 10 | mV | 1.699 | 1.128 | 1.234 | 0.9139 | 3.104 | met on the schematic, in the benched cases, failing on a re-enable at INP 1.5 V or below | extracted core |
 | enable_rail_excursion | at most 300 | mV | 169.5 | 161 | 165.3 | 169.4 | 172.8 | met on the schematic | extracted core |
 | output_noise | at most 300 | uV | 432.1 | 407.4 | 453.1 | 413.8 | 460.6 | missed on the schematic | extracted core |
 | short_source | at least 2, at most 5 | mA | 3.274 | 3.315 | 2.928 | 3.728 | 3.351 | met on the schematic | extracted core |
@@ -229,8 +230,8 @@ T5..T0 (T5 the most significant bit), and the offset rises by about 0.43 mV a co
 4. Measure that code and its neighbours and keep the least |offset|.
 The line leaves at most half a step (0.22 mV at tt), and an error e of the measurement can add
 2e. Over the 30 samples of the sign-off run the trimmed offset was -0.229 to +0.186 mV at 1.5 V,
-27 C; the code is then kept, so across INP 0.25 to 2.75 V it was -3.95 to +3.09 mV and at -40
-and 85 C -1.14 to +1.28 mV. A part whose zero lies outside the DAC's range (at least 12.48 mV
+27 C; the code is then kept, so across INP 0.25 to 2.75 V it stayed within ±3.95 mV and at -40
+and 85 C within ±1.29 mV. A part whose zero lies outside the DAC's range (at least 12.48 mV
 each way over those samples) is clamped to code 0 or 63 and reported with its residual.
 trim/procedure.py is the procedure as code, on any callable that measures the offset at a code;
 the datasheet gives the details.
@@ -288,6 +289,9 @@ each with its best figure and its attempts: the model's settling at ff_cold (17.
 degenerated, as that stalled the enable), and three budgets of the architecture that gate
 nothing: untrimmed offset sigma (2.64 mV over 30 samples against 2.5 mV), the open-loop gain
 at ss_hot, INP 2.75 V (75.5 dB against 80 dB), and an NMOS cascode off for up to 0.09 us at each
-input edge. Load range B (pin LP), the drawing of ed_bias and ed_trim, and the macro with its LEF
-and Verilog views are not built yet. The design review table, doc/design_review.rst, gives each
-finding's status.
+input edge. Outside the benches' cases, a re-enable with INP at 1.5 V or below, or a power-up in
+1 us with EN tied high, overshoots OUT by far more than row enable_overshoot's 10 mV, and toward
+either end of the input range the supply rejection at 100 kHz misses the 30 dB stretch row;
+neither has a bench or a fix yet. Load range B (pin LP), the drawing of ed_bias and ed_trim,
+and the macro with its LEF and Verilog views are not built yet. The design review table,
+doc/design_review.rst, gives each finding's status.

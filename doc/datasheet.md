@@ -49,7 +49,9 @@ capacitors and their bypasses at the right. Drawn by layout/plot_layout.py from 
 | OUT | output, analog | drives the pin's load: 300 ohm + 50 pF in parallel with 10 kohm |
 
 The benches drive EN and T5..T0 to VSS or VDD through 1 kohm with 10 ns edges; levels in
-between were not characterised.
+between were not characterised. A re-enable with INP at 1.5 V or below, and a power-up in 1 us
+with EN tied high, overshoot OUT by far more than 10 mV, failing row enable_overshoot. OUT
+still settles within the start-up time (row startup).
 
 ## Operating conditions
 
@@ -57,7 +59,7 @@ between were not characterised.
 |---|---|---|---|---|
 | VDD | 3.0 | 3.3 | 3.6 | V |
 | temperature | -40 | 27 | 85 | C |
-| input INP (rows below) | 0.25 | | 2.75 | V |
+| input INP (rows below, unless their note names a level) | 0.25 | | 2.75 | V |
 | load on OUT | 300 ohm + 50 pF, parallel 10 kohm to ground | | | |
 | input source (benches) | 5 kohm, 20 ns edges | | | |
 
@@ -72,8 +74,9 @@ the whole sign-off run of commit 7ffce5e (`.ci/run` on a clean clone with an emp
 2026-12-25; verdict SIGNOFF OPEN: model_settling, output_noise, load_gain_margin and
 load_phase_margin are not met, each in signoff/pending with its attempts): min and max over the five corners, typ at tt; where a row is
 judged over mismatch samples, min and max over the samples and typ their median; the stretch
-rows that repeat another row's figure are left out. "extracted core": the bench simulates the drawn core's
-extraction (ed_bias and ed_trim as schematics); "schematic parts": a block bench that reads
+rows that repeat another row's figure are left out. The note gives the samples and any
+condition narrower than the operating conditions. "extracted core": the bench simulates the
+drawn core's extraction (ed_bias and ed_trim as schematics); "schematic parts": a block bench that reads
 devices by name on ed_input and ed_output; "schematic": the DAC alone; "model against the
 extracted core": row model_settling, 100 |model - transistors| / transistors of the settling
 time. The table is laid out by doc/datasheet_table.py from the run's values.csv.
@@ -86,17 +89,17 @@ time. The table is laid out by doc/datasheet_table.py from the run's values.csv.
 | Settling time, 2.5 V step to 1 mV | settling | at most 5 | 0.847 | 1.37 | 2.237 | us | extracted core |  |
 | Input offset after trim, 1.5 V, 27 C | offset_trimmed | at least -0.5, at most 0.5 | -0.2295 | -0.06593 | 0.1857 | mV | extracted core | 30 samples at tt, typ the median |
 | Input offset before trim, sigma | offset_untrimmed_sigma | no limit | - | 2.637 | - | mV | extracted core | tt sigma of 30 samples |
-| Input offset after trim, INP 0.25 to 2.75 V | offset_trimmed_cm | no limit | -3.945 | -1.05 | 3.087 | mV | extracted core | 30 samples at tt, typ the median |
-| Input offset after trim, -40 C and 85 C | offset_trimmed_temp | no limit | -1.137 | -0.2621 | 1.285 | mV | extracted core | 30 samples at tt, typ the median |
+| Input offset after trim, INP 0.25 to 2.75 V | offset_trimmed_cm | no limit | -3.945 | -1.05 | 3.087 | mV | extracted core | 30 samples at tt, typ the median, each sample's worst by magnitude |
+| Input offset after trim, -40 C and 85 C | offset_trimmed_temp | no limit | -1.137 | -0.2621 | 1.285 | mV | extracted core | 30 samples at tt, typ the median, each sample's worst by magnitude |
 | Trim range, each way | trim_range | at least 10 | - | 13.63 | - | mV | extracted core | tt only |
 | Trim step, one code | trim_step | no limit | - | 0.4327 | - | mV | extracted core | tt only |
 | Phase margin, specification's load | phase_margin | at least 50 | 67.78 | 74.75 | 79.24 | deg | extracted core |  |
-| VDD rejection at DC | psrr_vdd_dc | at least 60 | 98.6 | 101.1 | 108 | dB | extracted core |  |
-| VSS rejection at DC | psrr_vss_dc | at least 60 | 92.89 | 120.6 | 120.6 | dB | extracted core |  |
-| VDD rejection at 100 kHz | psrr_vdd_100k | at least 20 | 30.3 | 32.34 | 34.65 | dB | extracted core |  |
-| VSS rejection at 100 kHz | psrr_vss_100k | at least 20 | 30.42 | 32.52 | 34.96 | dB | extracted core |  |
-| Output swing, drop from VDD into 10 kohm | swing_high | at most 150 | 38.22 | 50.22 | 61.79 | mV | extracted core |  |
-| Output swing, rise from VSS into 10 kohm | swing_low | at most 150 | 25.38 | 35.28 | 46.56 | mV | extracted core |  |
+| VDD rejection at DC | psrr_vdd_dc | at least 60 | 98.6 | 101.1 | 108 | dB | extracted core | INP 1.5 V |
+| VSS rejection at DC | psrr_vss_dc | at least 60 | 92.89 | 120.6 | 120.6 | dB | extracted core | INP 1.5 V |
+| VDD rejection at 100 kHz | psrr_vdd_100k | at least 20 | 30.3 | 32.34 | 34.65 | dB | extracted core | INP 1.5 V |
+| VSS rejection at 100 kHz | psrr_vss_100k | at least 20 | 30.42 | 32.52 | 34.96 | dB | extracted core | INP 1.5 V |
+| Output swing, drop from VDD, 10 kohm to VSS | swing_high | at most 150 | 38.22 | 50.22 | 61.79 | mV | extracted core |  |
+| Output swing, rise from VSS, 10 kohm to VDD | swing_low | at most 150 | 25.38 | 35.28 | 46.56 | mV | extracted core |  |
 | Supply current, enabled, no load current | quiescent | at most 60 | - | 29.82 | - | uA | extracted core | tt only |
 | Start-up time, power-up or enable | startup | at most 10 | 1.727 | 2.59 | 3.562 | us | extracted core |  |
 | Model against transistors, settling time | model_settling | at most 15 | 2.293 | 4.483 | 17.32 | % | model against the extracted core |  |
@@ -115,14 +118,14 @@ time. The table is laid out by doc/datasheet_table.py from the run's values.csv.
 | Floating NMOS line parked, distance from VSS | bias_parks_vfn | at most 50 | 5.208e-05 | 8.685e-05 | 0.0001361 | mV | extracted core |  |
 | Least share of each floating-source half | floating_share | at least 30 | 36.02 | 38.83 | 38.83 | % | schematic parts |  |
 | Least saturation margin of the replica lines | replica_headroom | at least 0.1 | 0.2967 | 0.8922 | 1.437 | V | schematic parts |  |
-| VDD rejection at DC over mismatch | psrr_vdd_dc_mismatch | at least 60 | 69.21 | 79.81 | 117.9 | dB | extracted core | 30 samples at ss_cold, typ the median |
-| VSS rejection at DC over mismatch | psrr_vss_dc_mismatch | at least 60 | 78.38 | 92.77 | 123.2 | dB | extracted core | 30 samples at ss_cold, typ the median |
+| VDD rejection at DC over mismatch | psrr_vdd_dc_mismatch | at least 60 | 69.21 | 79.81 | 117.9 | dB | extracted core | 30 samples at ss_cold, typ the median, INP 1.5 V |
+| VSS rejection at DC over mismatch | psrr_vss_dc_mismatch | at least 60 | 78.38 | 92.77 | 123.2 | dB | extracted core | 30 samples at ss_cold, typ the median, INP 1.5 V |
 | Output stage idle current, INP 0.25 V | output_idle_in025 | at least 5, at most 20 | 5.972 | 8.991 | 13.12 | uA | extracted core |  |
 | Output stage idle current, INP 2.75 V | output_idle_in275 | at least 5, at most 20 | 6.013 | 9.074 | 13.6 | uA | extracted core |  |
 | Output stage idle current over mismatch | output_idle_mismatch | at least 5, at most 20 | 5.851 | 10.02 | 11.24 | uA | extracted core | 30 samples at tt and 30 samples at ss_cold, typ the median at tt |
 | Output kick from a 100 mV, 20 ns supply edge | supply_edge | at most 60 | 43.06 | 50.62 | 53.86 | mV | extracted core |  |
 | Recovery from a supply edge to 1 mV | supply_edge_recovery | at most 1 | 0.4395 | 0.6242 | 0.9595 | us | extracted core |  |
-| Output overshoot at enable | enable_overshoot | at most 10 | 0.9139 | 1.699 | 3.104 | mV | extracted core |  |
+| Output overshoot at enable | enable_overshoot | at most 10 | 0.9139 | 1.699 | 3.104 | mV | extracted core | INP 1.5 V from power-up (VDD ramps of 10 us and 1 ms) and a first enable, re-enable at INP 2.75 V |
 | Bias lines past a rail at EN edges | enable_rail_excursion | at most 300 | 161 | 169.5 | 172.8 | mV | extracted core |  |
 | Output noise, 1 Hz to 100 MHz, INP 1.5 V | output_noise | at most 300 | 407.4 | 432.1 | 460.6 | uV | extracted core |  |
 | Short-circuit current, OUT to VSS | short_source | at least 2, at most 5 | 2.928 | 3.274 | 3.728 | mA | extracted core |  |
@@ -195,8 +198,8 @@ What the result holds to:
 - Over the 30 mismatch samples of the sign-off run (tt, extracted core) the trimmed offset
   was -0.229 to +0.186 mV against the +-0.5 mV limit (row offset_trimmed).
 - The code is found at 1.5 V and 27 C and then kept, so the offset is larger elsewhere: over
-  INP 0.25 to 2.75 V it was -3.95 to +3.09 mV (row offset_trimmed_cm; the curve below), and at
-  -40 C and 85 C -1.14 to +1.28 mV (row offset_trimmed_temp). One DAC trims both input pairs
+  INP 0.25 to 2.75 V it stayed within ±3.95 mV (row offset_trimmed_cm; the curve below), and
+  at -40 C and 85 C within ±1.29 mV (row offset_trimmed_temp). One DAC trims both input pairs
   where both conduct; at the ends of the input range one pair acts alone, with its own offset.
 - The DAC moves the offset at least 12.48 mV each way from its balanced point over those
   samples (row trim_range: 13.63 mV on the nominal part). A part whose zero lies outside that range is set to code 0 or 63 and reported
@@ -213,8 +216,8 @@ coefficients, each term weighted by its transconductance at that level), the unt
 and the systematic error of the loop's finite gain, V_in / (1 + A_0). The trim removes every
 term at 1.5 V and, being a current, every term whose current does not change with the level
 (the summing mirrors, the DAC); what is left away from 1.5 V is the pairs' own offsets as their
-weights change: 4.44 mV (3 sigma) at 0.25 V, against -3.95 to +3.09 mV over the 30 transistor
-samples of the sign-off run. Untrimmed, the model gives 2.69 mV sigma at 1.5 V, against 2.64 mV
+weights change: 4.44 mV (3 sigma) at 0.25 V, against at most 3.95 mV by magnitude over the 30
+transistor samples of the sign-off run. Untrimmed, the model gives 2.69 mV sigma at 1.5 V, against 2.64 mV
 over CI's 30 samples. The loop's gain error is at most 0.047 mV.
 
 ![model: output error across the input range](fig_model_error.png)
@@ -274,6 +277,11 @@ Loop gain of the follower at INP 0.25, 1.5 and 2.75 V (the stability bench's pro
 Rejection of each supply rail against frequency, follower at 1.5 V:
 
 ![supply rejection](fig_psrr.png)
+
+Supply rejection is measured at INP 1.5 V. Toward either end of the input range it is lower,
+and at 100 kHz it misses the 30 dB stretch row, because one input pair works alone there and
+the loop's unity-gain frequency, which sets the rejection at 100 kHz, falls well below its value
+at 1.5 V.
 
 Trimmed offset against input level over the 30 mismatch samples (trim at 1.5 V, 27 C):
 
