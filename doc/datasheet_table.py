@@ -225,8 +225,7 @@ def main(folder, commit, date):
         plain = {spec["figure"] for spec in specs if not spec.get("stretch")}
         repeated = {spec["name"] for spec in specs if spec.get("stretch") and spec["figure"] in plain}
         rows = rt.rows_of_config(".")
-        if stray := set(CONDITIONS) - {name for name, _ in rows}:
-            raise SheetError(f"CONDITIONS names rows the configuration does not: {sorted(stray)}")
+        rt.check_rows_named("CONDITIONS", CONDITIONS, rows)
         figures = rt.values((folder / "values.csv").read_text())
         judged = rt.verdicts((folder / "table.md").read_text())
         first = characteristics(rows, figures, rt.netlists_of_rows("."), repeated, judged)

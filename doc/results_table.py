@@ -47,6 +47,13 @@ def rows_of_config(root):
     return [(spec["name"], spec.get("about", spec["name"])) for data in configs(root) for spec in data.get("spec", [])]
 
 
+def check_rows_named(label, named, rows):
+    """A per-row table of this script or the datasheet's (CAVEATS, CONDITIONS) names only rows of
+    the configuration; a stray name is an error."""
+    if stray := set(named) - {name for name, _ in rows}:
+        raise TableError(f"{label} names rows the configuration does not: {sorted(stray)}")
+
+
 def core_netlist(root, bench, drawn):
     """Which netlist of ed_core a bench simulates: 'extracted core' where it instantiates ed_core
     (or the top level) and the core is drawn, 'schematic parts' where it instantiates ed_input or
@@ -160,8 +167,7 @@ def main(folder, commit, date):
     folder = pathlib.Path(folder)
     try:
         rows = rows_of_config(".")
-        if stray := set(CAVEATS) - {name for name, _ in rows}:
-            raise TableError(f"CAVEATS names rows the configuration does not: {sorted(stray)}")
+        check_rows_named("CAVEATS", CAVEATS, rows)
         figures = values((folder / "values.csv").read_text())
         judged = verdicts((folder / "table.md").read_text())
         text = table(rows, figures, judged, netlists_of_rows("."))
